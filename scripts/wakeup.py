@@ -1,0 +1,47 @@
+"""Wake-up time of a column, valid only against an always-awake column of the same run.
+
+Column a sleeps and is woken by its first conversion; column b never sleeps and converts the
+same pixel on the same clock. The wake-up time runs from a's SLEEP falling to a's first reset
+decision, and is printed only if a's first CDS code is within one count of b's, with no OVR and
+the comparator low when each window opens.
+"""
+
+import argparse
+import sys
+
+try:
+    from . import cds_codes, waveform
+except ImportError:
+    import cds_codes
+    import waveform
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("table")
+    parser.add_argument("--vdd", type=float, required=True)
+    args = parser.parse_args(argv)
+    try:
+        table = waveform.read_table(args.table)
+        woken, _ = cds_codes.measure(table, args.vdd, "a_", 0, 1)
+        awake, _ = cds_codes.measure(table, args.vdd, "b_", 0, 1)
+        woken, awake = woken[0], awake[0]
+        wakes = waveform.crossings(table["time"], waveform.column(table, "a_sleep"), args.vdd / 2, "fall")
+        wake = waveform.last_before(wakes, woken.reset_start)
+    except waveform.WaveformError as error:
+        print(f"wakeup: {error}", file=sys.stderr)
+        return 2
+    print(f"dout_woken = {woken.dout}")
+    print(f"dout_awake = {awake.dout}")
+    faults = [f"{name}: {one.fault}" for name, one in (("woken", woken), ("awake", awake)) if one.fault]
+    if not faults and abs(woken.dout - awake.dout) > 1:
+        faults.append(f"the woken code differs from the always-awake code by {woken.dout - awake.dout} counts")
+    if faults:
+        print(f"# t_wake_ns not printed: {'; '.join(faults)}")
+    else:
+        print(f"t_wake_ns = {(woken.reset_decision - wake) * 1e9:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
