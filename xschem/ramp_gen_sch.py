@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Types out ramp_gen.sch and ramp_gen.sym from the device table below."""
+import os
+import sys
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+
+# design values
+M1_W, M1_L = 0.42, 3.4       # mirror unit
+M2_W, M2_L = 1.0, 0.3        # cascode
+SW_W, SW_L = 1.0, 0.15       # steering switch
+R_LS = 120   # level shift, um of 0.35 um poly
+R_F = 100                    # gate filter, um
+CI_W, CI_L, CI_MF = 27.1, 27.1, 4
+
+PORTS = ["VDDA", "VSSA", "IB_RAMP", "X8", "RAMP_EN", "RAMP_RST", "SLEEP", "SLEEP_B", "RAMP"]
+PORT_DIR = {"VDDA": "inout", "VSSA": "inout", "IB_RAMP": "inout", "X8": "in", "RAMP_EN": "in",
+            "RAMP_RST": "in", "SLEEP": "in", "SLEEP_B": "in", "RAMP": "out"}
+
+SYM = {
+    "nfet": ("sky130_fd_pr/nfet_01v8.sym", {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}),
+    "pfet": ("sky130_fd_pr/pfet_01v8.sym", {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}),
+    "res": ("sky130_fd_pr/res_high_po_0p35.sym", {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}),
+    "mim": ("sky130_fd_pr/cap_mim_m3_1.sym", {"c0": (0, -30), "c1": (0, 30)}),
+    "capw": ("capa.sym", {"p": (0, -30), "m": (0, 30)}),
+}
+
+devices = []   # (kind, name, params, pins, reason)
+
+
+def mos(kind, name, d, g, s, b, w, l, reason):
+    devices.append((kind, name, dict(W=w, L=l), dict(D=d, G=g, S=s, B=b), reason))
+
+
+def res(name, p, m, l, reason):
+    devices.append(("res", name, dict(L=l), dict(P=p, M=m, B="VSSA"), reason))
+
+
+def wire(net, value):
+    devices.append(("capw", "Cw_" + net, dict(value=value), dict(p=net, m="VSSA"), "estimated wire load"))
+
+
+# RAMP_EN complement
+mos("pfet", "MIE1", "EN_PM", "RAMP_EN", "VDDA", "VDDA", 0.42, 0.3, "stacked, two off devices in either state")
+mos("pfet", "MIE2", "EN_B", "RAMP_EN", "EN_PM", "VDDA", 0.42, 0.3, "stacked, two off devices in either state")
+mos("nfet", "MIE3", "EN_B", "RAMP_EN", "EN_NM", "VSSA", 0.42, 0.3, "stacked, two off devices in either state")
+mos("nfet", "MIE4", "EN_NM", "RAMP_EN", "VSSA", "VSSA", 0.42, 0.3, "stacked, two off devices in either state")
+
+# reference: diode, replica switch, cascode, level shift, bias pin cut
+mos("pfet", "MD1", "XD", "D", "VDDA", "VDDA", M1_W, M1_L, "mirror unit, Vov 0.33 V at 0.5 uA, same as each branch")
+mos("pfet", "MDS", "XDR", "SLEEP", "XD", "VDDA", SW_W, SW_L, "replica of the branch switch drop, off in sleep")
+mos("pfet", "MD2", "D", "G2", "XDR", "XDR", M2_W, M2_L, "cascode replica, body on source, wide for low Vgs")
+res("RLS", "D", "G2", R_LS, "120 kohm level shift, mirror Vds 0.37 to 0.49 V")
+mos("nfet", "MC1", "G2", "SLEEP_B", "CUT", "VSSA", 1.0, 0.15, "bias pin cut, first of two stacked")
+mos("nfet", "MC2", "CUT", "SLEEP_B", "IB_RAMP", "VSSA", 1.0, 0.15, "bias pin cut, second of two stacked")
+res("RF", "D", "DF", R_F, "100 kohm gate filter, kept short for wake-up")
+
+# sleep pull-ups on the PMOS gates
+mos("pfet", "MPD", "D", "SLEEP_B", "VDDA", "VDDA", 0.42, 0.15, "pulls the diode gate to VDDA in sleep")
+mos("pfet", "MPF", "DF", "SLEEP_B", "VDDA", "VDDA", 0.42, 0.15, "pulls the mirror gate to VDDA in sleep")
+mos("pfet", "MPF8", "DF8", "SLEEP_B", "VDDA", "VDDA", 0.42, 0.15, "pulls the x8 mirror gate to VDDA in sleep")
+mos("pfet", "MPG", "G2", "SLEEP_B", "VDDA", "VDDA", 0.42, 0.15, "pulls the cascode gate to VDDA in sleep")
+
+# x8 gate select for the seven extra branches
+mos("nfet", "MXN", "DF", "X8", "DF8", "VSSA", 1.5, 0.15, "passes the mirror gate in x8, no DC current")
+mos("pfet", "MXP", "DF8", "X8", "VDDA", "VDDA", 0.42, 0.15, "holds the extra mirror gates off in x1")
+mos("nfet", "MXN2", "G2", "X8", "G2X", "VSSA", 1.5, 0.15, "passes the cascode gate in x8, no DC current")
+mos("pfet", "MXP2", "G2X", "X8", "VDDA", "VDDA", 0.42, 0.15, "holds the extra cascodes off in x1")
+mos("pfet", "MPG8", "G2X", "SLEEP_B", "VDDA", "VDDA", 0.42, 0.15, "pulls the x8 cascode gate to VDDA in sleep")
+
+# eight equal branches, each steered at the cascode source
+for k in range(1, 9):
+    g = "DF" if k == 1 else "DF8"
+    gc = "G2" if k == 1 else "G2X"
+    xo, xr, xu = "XO%d" % k, "XR%d" % k, "XU%d" % k
+    mos("pfet", "M1_%d" % k, xo, g, "VDDA", "VDDA", M1_W, M1_L, "mirror unit, Vov 0.33 V, equal in all branches")
+    mos("pfet", "MSR%d" % k, xr, "EN_B", xo, "VDDA", SW_W, SW_L, "steers to RAMP, behind the cascode")
+    mos("pfet", "MSD%d" % k, xu, "RAMP_EN", xo, "VDDA", SW_W, SW_L, "steers to the dump, source never stops")
+    mos("pfet", "M2R%d" % k, "RAMP", gc, xr, xr, M2_W, M2_L, "cascode to RAMP, body on source")
+    mos("pfet", "M2D%d" % k, "VSSA", gc, xu, xu, M2_W, M2_L, "cascode to the dump, body on source")
+
+# reset and integrating capacitor
+mos("nfet", "MR", "RAMP", "RAMP_RST", "VSSA", "VSSA", 3.0, 0.15, "about 320 ohm at ss_cold, 6.4 pF settles in 80 ns")
+devices.append(("mim", "CI", dict(W=CI_W, L=CI_L, MF=CI_MF), dict(c0="RAMP", c1="VSSA"),
+                "C_int, trimmed for 78.1 mV/us at tt with the comparator load"))
+
+# estimated wire loads
+for net, v in [("D", "3f"), ("DF", "5f"), ("DF8", "5f"), ("G2", "5f"), ("G2X", "5f"), ("EN_B", "5f"), ("XD", "1f"),
+               ("XDR", "1f"), ("CUT", "1f"), ("EN_PM", "0.5f"), ("EN_NM", "0.5f")]:
+    wire(net, v)
+for k in range(1, 9):
+    for n in ("XO%d", "XR%d", "XU%d"):
+        wire(n % k, "1f")
+wire("RAMP", "10f")
+
+
+def fmt(v):
+    return ("%g" % v) if isinstance(v, float) else str(v)
+
+
+def main():
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append("T {Generated by ramp_gen_sch.py from its device table: edit the table there} 0 -300 0 0 0.4 0.4 {}")
+    # ports
+    for i, p in enumerate(PORTS):
+        sym = {"inout": "iopin", "in": "ipin", "out": "opin"}[PORT_DIR[p]]
+        lines.append("C {devices/%s.sym} -400 %d 0 0 {name=p%d lab=%s}" % (sym, -600 + 40 * i, i + 1, p))
+    col_w, row_h, ncol = 560, 220, 6
+    for i, (kind, name, par, pins, reason) in enumerate(devices):
+        x = (i % ncol) * col_w
+        y = (i // ncol) * row_h
+        symfile, pinpos = SYM[kind]
+        if kind in ("nfet", "pfet"):
+            w, l = par["W"], par["L"]
+            attrs = ("name=%s\nW=%s\nL=%s\nnf=1\nmult=1\nad=%s\nas=%s\npd=%s\nps=%s\nnrd=%s\nnrs=%s\nsa=0 sb=0 sd=0\n"
+                     "model=%s_01v8\nspiceprefix=X" % (
+                         name, fmt(w), fmt(l), fmt(round(w * 0.29, 4)), fmt(round(w * 0.29, 4)),
+                         fmt(round(2 * (w + 0.29), 4)), fmt(round(2 * (w + 0.29), 4)),
+                         fmt(round(0.29 / w, 4)), fmt(round(0.29 / w, 4)), kind))
+        elif kind == "res":
+            attrs = "name=%s\nL=%s\nmodel=res_high_po_0p35\nspiceprefix=X\nmult=1" % (name, fmt(float(par["L"])))
+        elif kind == "mim":
+            attrs = "name=%s model=cap_mim_m3_1 W=%s L=%s MF=%d spiceprefix=X" % (
+                name, fmt(par["W"]), fmt(par["L"]), par["MF"])
+        else:
+            attrs = "name=%s value=%s m=1" % (name, par["value"])
+        lines.append("C {%s} %d %d 0 0 {%s}" % (symfile, x, y, attrs))
+        for j, (pin, net) in enumerate(pins.items()):
+            px, py = pinpos[pin]
+            flip = 1 if px > 0 else 0
+            lines.append("C {devices/lab_pin.sym} %d %d 0 %d {name=l_%s_%s sig_type=std_logic lab=%s}" % (
+                x + px, y + py, flip, name, pin, net))
+        lines.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (reason, x + 70, y - 60))
+    open(OUT + "/ramp_gen.sch", "w").write("\n".join(lines) + "\n")
+
+    # symbol: left side inputs, right side RAMP, supplies top and bottom
+    s = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
+         'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
+         "P 4 5 -120 -120 120 -120 120 120 -120 120 -120 -120 {}"]
+    pos = {"VDDA": (0, -140, 0), "VSSA": (0, 140, 0), "IB_RAMP": (-140, -80, 1), "X8": (-140, -40, 1),
+           "RAMP_EN": (-140, 0, 1), "RAMP_RST": (-140, 40, 1), "SLEEP": (-140, 80, 1), "SLEEP_B": (-140, 100, 1),
+           "RAMP": (140, 0, 2)}
+    for p in PORTS:
+        x, y, side = pos[p]
+        s.append("B 5 %g %g %g %g {name=%s dir=%s}" % (x - 2.5, y - 2.5, x + 2.5, y + 2.5, p, PORT_DIR[p]))
+        if side == 0:
+            s.append("L 4 %d %d %d %d {}" % (x, y, x, 120 if y > 0 else -120))
+            s.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (p, x + 5, y + (-20 if y > 0 else 5)))
+        elif side == 1:
+            s.append("L 4 %d %d -120 %d {}" % (x, y, y))
+            s.append("T {%s} -115 %d 0 0 0.2 0.2 {}" % (p, y - 6))
+        else:
+            s.append("L 4 %d %d 120 %d {}" % (x, y, y))
+            s.append("T {%s} 115 %d 0 1 0.2 0.2 {}" % (p, y - 6))
+    s.append("T {@symname} -60 -30 0 0 0.3 0.3 {}")
+    s.append("T {@name} 60 -140 0 0 0.2 0.2 {}")
+    open(OUT + "/ramp_gen.sym", "w").write("\n".join(s) + "\n")
+
+
+main()
