@@ -26,7 +26,7 @@ Vm_ramp ib_ramp ib_ramp_b 0
 * clock and logic inputs
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 4.8n 10n)
 Rclk clk_src clk 50
-Vrst rst_n 0 pwl(0 0 50n 0 50.2n {vdd})
+Vrst rst_n 0 pwl(0 0 47n 0 47.2n {vdd})
 Vsleep_en sleep_en 0 0
 Vx8 x8 0 pwl(0 {vdd} 19u {vdd} 19.001u 0)
 Vstart start 0 pwl(0 0

@@ -34,6 +34,7 @@ class Conversion:
     signal_decision: float = math.nan
     pixel_step: float = math.nan
     predicted: int = None
+    reset_counts: int = None
     real_error: float = math.nan
     fault: str = ""
 
@@ -120,25 +121,27 @@ def measure(table, vdd, prefix="", first=0, count=None, slope=None):
     period = float(np.median(np.diff(clock_edges)))
     for one in valid:
         predicted = one.signal_start + (one.reset_decision - one.reset_start) + one.pixel_step / slope
-        one.predicted = edges_in(clock_edges, one.signal_start, predicted) - edges_in(clock_edges, one.reset_start, one.reset_decision)
+        one.reset_counts = edges_in(clock_edges, one.reset_start, one.reset_decision)
+        one.predicted = edges_in(clock_edges, one.signal_start, predicted) - one.reset_counts
         one.real_error = one.dout - one.pixel_step / slope / period
     return conversions, slope
 
 
-def report(conversions, slope, name, lines):
-    """Figure lines: the worst error, or a plain reason why there is none."""
+def report(conversions, slope, prefix, lines, clock_edges=None):
+    """Figure lines: the worst error and the fewest reset counts, or a plain reason why there are none."""
     for one in conversions:
-        lines.append(f"{name}_dout_{one.index} = {one.dout}")
+        lines.append(f"{prefix}dout_{one.index} = {one.dout}")
         if one.fault:
-            lines.append(f"# {name} conversion {one.index}: no figure, {one.fault}")
+            lines.append(f"# {prefix}conversion {one.index}: no figure, {one.fault}")
         else:
-            lines.append(f"{name}_real_error_{one.index}_lsb = {one.real_error:.4f}")
+            lines.append(f"{prefix}real_error_{one.index}_lsb = {one.real_error:.4f}")
     if slope:
-        lines.append(f"{name}_slope_mv_per_us = {slope * 1e-3:.4f}")
+        lines.append(f"{prefix}slope_mv_per_us = {slope * 1e-3:.4f}")
     if conversions and all(not one.fault for one in conversions):
-        lines.append(f"{name}_lsb = {max(one.error for one in conversions)}")
+        lines.append(f"{prefix}code_error_lsb = {max(one.error for one in conversions)}")
+        lines.append(f"{prefix}reset_counts = {min(one.reset_counts for one in conversions)}")
     else:
-        lines.append(f"# {name}_lsb not printed: a conversion has no valid decision")
+        lines.append(f"# {prefix}code_error_lsb and {prefix}reset_counts not printed: a conversion has no valid decision")
     return lines
 
 
@@ -149,7 +152,6 @@ def main(argv=None):
     parser.add_argument("--x8", type=int, required=True, help="eightfold conversions, from the first")
     parser.add_argument("--nominal", type=int, default=0, help="nominal-slope conversions after them")
     parser.add_argument("--prefix", default="", help="prefix of one column's signals")
-    parser.add_argument("--name", default="code_error")
     args = parser.parse_args(argv)
     lines = []
     try:
@@ -157,9 +159,9 @@ def main(argv=None):
         finished = len(read_conversions(table, args.vdd, args.prefix)[0])
         if finished != args.x8 + args.nominal:
             raise waveform.WaveformError(f"{finished} conversions finished, {args.x8 + args.nominal} were expected")
-        for name, first, count in ((args.name, 0, args.x8), ("nominal_" + args.name, args.x8, args.nominal)):
+        for prefix, first, count in (("", 0, args.x8), ("nominal_", args.x8, args.nominal)):
             if count:
-                report(*measure(table, args.vdd, args.prefix, first, count), name, lines)
+                report(*measure(table, args.vdd, args.prefix, first, count), prefix, lines)
     except waveform.WaveformError as error:
         print(f"cds_codes: {error}", file=sys.stderr)
         return 2

@@ -16,18 +16,19 @@ def read_table(path):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such table")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            rows = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise WaveformError(f"{path}: unreadable table ({error})") from None
+    if not header or len(rows) < 2:
         raise WaveformError(f"{path}: no data rows")
     # ngspice writes v(node) and i(source); the bare name serves
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in header]
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: repeated column names {names}")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise WaveformError(f"{path}: unreadable number ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
+    if rows.shape[1] != len(names):
         raise WaveformError(f"{path}: rows do not have {len(names)} columns")
     if not np.all(np.isfinite(rows)):
         raise WaveformError(f"{path}: a value is not finite")

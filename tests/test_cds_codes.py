@@ -19,11 +19,13 @@ def test_perfect_column_scores_zero(tmp_path, capsys):
     assert cds_codes.main([str(table), "--vdd", "1.8", "--x8", "5"]) == 0
     found = figures(capsys)
     assert found["code_error_lsb"] == "0"
-    assert [int(found[f"code_error_dout_{n}"]) for n in range(1, 6)] == codes
+    assert [int(found[f"dout_{n}"]) for n in range(1, 6)] == codes
     # 0.78 V at 625 mV/us is 124.8 counts.
     assert codes[-1] in (124, 125)
-    assert abs(float(found["code_error_slope_mv_per_us"]) - 625) < 1
-    assert all(abs(float(found[f"code_error_real_error_{n}_lsb"])) < 1 for n in range(1, 6))
+    assert abs(float(found["slope_mv_per_us"]) - 625) < 1
+    assert all(abs(float(found[f"real_error_{n}_lsb"])) < 1 for n in range(1, 6))
+    # decisions 21.3 counts and 4.2 ns (half swing) into the reset window: edges 1 to 21
+    assert found["reset_counts"] == "21"
 
 
 @pytest.mark.parametrize("offsets, worst", [([0, 2, 0, 1, 0], 2), ([0, 1, 0, 2, 0], 2), ([-3, 0, 0, 0, 1], 3), ([1, 0, 0, 0, -3], 3)])

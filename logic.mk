@@ -1,0 +1,47 @@
+# Column logic: the .vvp that d_cosim runs, its benches, and the synthesised counter and control
+LOGIC_RTL := rtl/clock_gate.sv rtl/column_counter.sv rtl/conv_ctrl.sv rtl/column_logic.sv
+IVERILOG_FLAGS := -g2012 -Wall
+SKY130_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_SPICE := $(SKY130_HD)/spice/sky130_fd_sc_hd.spice
+
+.PHONY: logic logic-test synth
+
+logic: build/logic/column_logic.vvp
+
+# ivlng (d_cosim) loads the .vvp with its own VPI module from ngspice's lib directory, so the
+# compile needs no VPI flags; the .vvp must hold a single top module
+build/logic/column_logic.vvp: $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	iverilog $(IVERILOG_FLAGS) -s column_logic -o $@ $(LOGIC_RTL)
+
+build/logic/column_logic_tb.vvp: $(LOGIC_RTL) tb/column_logic_tb.sv
+	@mkdir -p $(@D)
+	iverilog $(IVERILOG_FLAGS) -s column_logic_tb -o $@ $^
+
+build/logic/column_counter_tb.vvp: rtl/clock_gate.sv rtl/column_counter.sv tb/column_counter_tb.sv
+	@mkdir -p $(@D)
+	iverilog $(IVERILOG_FLAGS) -s column_counter_tb -o $@ $^
+
+logic-test: build/logic/column_counter_tb.vvp build/logic/column_logic_tb.vvp
+	vvp -n build/logic/column_counter_tb.vvp | tee build/logic/column_counter_tb.log
+	vvp -n build/logic/column_logic_tb.vvp | tee build/logic/column_logic_tb.log
+	@grep -q "^failures = 0" build/logic/column_counter_tb.log
+	@grep -q "^failures = 0" build/logic/column_logic_tb.log
+
+synth: build/logic/column_counter.spice build/logic/conv_ctrl.spice
+
+# a .ys script expands no environment variables: the kit's Liberty is linked into build/logic
+build/logic/sky130_fd_sc_hd__tt_025C_1v80.lib:
+	@mkdir -p $(@D)
+	ln -sf $(SKY130_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+build/logic/column_counter.syn.v build/logic/conv_ctrl.syn.v &: flow/synth.ys rtl/clock_gate.sv \
+		rtl/column_counter.sv rtl/conv_ctrl.sv build/logic/sky130_fd_sc_hd__tt_025C_1v80.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s flow/synth.ys
+
+build/logic/column_counter.spice: build/logic/column_counter.syn.v scripts/netlist_to_spice.py
+	python3 scripts/netlist_to_spice.py $< $(HD_SPICE) $@ --ports CLK RST_N CMP DIR EN CLR Q STOPPED
+
+build/logic/conv_ctrl.spice: build/logic/conv_ctrl.syn.v scripts/netlist_to_spice.py
+	python3 scripts/netlist_to_spice.py $< $(HD_SPICE) $@ --ports CLK RST_N START SLEEP_EN X8 \
+		STOPPED DIR EN CLR DONE OVR TX AZ1 AZ1_B AZ2 AZ2_B RAMP_EN RAMP_RST X8_OUT SLEEP SLEEP_B

@@ -1,0 +1,113 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Coupling capacitors: one 11 x 11 um MIM unit is about 0.25 pF} 60 -560 0 0 0.3 0.3 {}
+T {Cpix = Cramp = 2 units for unity code gain} 60 -520 0 0 0.2 0.2 {}
+T {Cm = 4 units, equal to Cpix + Cramp, so G2 sees the same load as G1} 60 -280 0 0 0.2 0.2 {}
+T {alpha = Cpix / C(G1) is about 0.49 with the pair gate and switches} 60 -500 0 0 0.2 0.2 {}
+T {Auto-zero switches} 560 -560 0 0 0.3 0.3 {}
+T {LVT: the auto-zero level sits 0.7 to 0.8 V below VDDV, where a regular PMOS (|Vt| near 1.1 V at ss_cold)
+and a regular NMOS with its body effect are both off. Open, each gate is reverse-biased by 0.5 V or
+more, so L = 0.5 um keeps the off leakage small} 560 -520 0 0 0.2 0.2 {}
+T {N and P of equal W*L so their charge injection cancels} 560 -500 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -520 0 0 {name=p1 lab=PIX}
+C {devices/iopin.sym} -200 -490 0 0 {name=p2 lab=RAMP}
+C {devices/iopin.sym} -200 -460 0 0 {name=p3 lab=G1}
+C {devices/iopin.sym} -200 -430 0 0 {name=p4 lab=G2}
+C {devices/iopin.sym} -200 -400 0 0 {name=p5 lab=D1}
+C {devices/iopin.sym} -200 -370 0 0 {name=p6 lab=OUT1}
+C {devices/ipin.sym} -200 -340 0 0 {name=p7 lab=AZ1}
+C {devices/ipin.sym} -200 -310 0 0 {name=p8 lab=AZ1_B}
+C {devices/ipin.sym} -200 -280 0 0 {name=p9 lab=AZ2}
+C {devices/ipin.sym} -200 -250 0 0 {name=p10 lab=AZ2_B}
+C {devices/iopin.sym} -200 -220 0 0 {name=p11 lab=VDDA}
+C {devices/iopin.sym} -200 -190 0 0 {name=p12 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -400 0 0 {name=Cpix1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -430 0 0 {name=l1 lab=PIX}
+C {devices/lab_pin.sym} 100 -370 0 0 {name=l2 lab=G1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 0 0 {name=Cpix2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -430 0 0 {name=l3 lab=PIX}
+C {devices/lab_pin.sym} 200 -370 0 0 {name=l4 lab=G1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -400 0 0 {name=Cramp1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -430 0 0 {name=l5 lab=RAMP}
+C {devices/lab_pin.sym} 300 -370 0 0 {name=l6 lab=G1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 0 0 {name=Cramp2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -430 0 0 {name=l7 lab=RAMP}
+C {devices/lab_pin.sym} 400 -370 0 0 {name=l8 lab=G1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -200 0 0 {name=Cm1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -230 0 0 {name=l9 lab=G2}
+C {devices/lab_pin.sym} 100 -170 0 0 {name=l10 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=Cm2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -230 0 0 {name=l11 lab=G2}
+C {devices/lab_pin.sym} 200 -170 0 0 {name=l12 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=Cm3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -230 0 0 {name=l13 lab=G2}
+C {devices/lab_pin.sym} 300 -170 0 0 {name=l14 lab=VSSA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=Cm4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -230 0 0 {name=l15 lab=G2}
+C {devices/lab_pin.sym} 400 -170 0 0 {name=l16 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=Mtg1n
+L=0.5
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -430 0 1 {name=l17 lab=D1}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l18 lab=AZ1}
+C {devices/lab_pin.sym} 620 -370 0 1 {name=l19 lab=G1}
+C {devices/lab_pin.sym} 620 -400 0 1 {name=l20 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=Mtg1p
+L=0.5
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l21 lab=D1}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l22 lab=AZ1_B}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l23 lab=G1}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l24 lab=VDDA}
+T {G1 to D1, opens last} 660 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=Mtg2n
+L=0.5
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l25 lab=OUT1}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=AZ2}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l27 lab=G2}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l28 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=Mtg2p
+L=0.5
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -230 0 1 {name=l29 lab=OUT1}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l30 lab=AZ2_B}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=l31 lab=G2}
+C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 lab=VDDA}
+T {G2 to OUT1, opens first} 660 -260 0 0 0.2 0.2 {}
