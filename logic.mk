@@ -45,3 +45,10 @@ build/logic/column_counter.spice: build/logic/column_counter.syn.v scripts/netli
 build/logic/conv_ctrl.spice: build/logic/conv_ctrl.syn.v scripts/netlist_to_spice.py
 	python3 scripts/netlist_to_spice.py $< $(HD_SPICE) $@ --ports CLK RST_N START SLEEP_EN X8 \
 		STOPPED DIR EN CLR DONE OVR TX AZ1 AZ1_B AZ2 AZ2_B RAMP_EN RAMP_RST X8_OUT SLEEP SLEEP_B
+
+# the wakeup bench's two columns under one d_cosim instance
+logic: build/logic/wakeup_logic.vvp
+
+build/logic/wakeup_logic.vvp: $(LOGIC_RTL) benches/wakeup_logic.sv
+	@mkdir -p $(@D)
+	iverilog $(IVERILOG_FLAGS) -s wakeup_logic -o $@ $(LOGIC_RTL) benches/wakeup_logic.sv

@@ -66,18 +66,20 @@ module conv_ctrl (
   wire timer_clk, timer_hi_clk;
   // gates open under reset as well: the free clock then resets what a simulator's missing
   // reset edge left unknown
-  clock_gate timer_gate    (.CLK(CLK),       .GATE(!RST_N | active),                .GCLK(timer_clk));
-  clock_gate timer_hi_gate (.CLK(timer_clk), .GATE(!RST_N | phase_end | &timer[3:0]), .GCLK(timer_hi_clk));
+  // The START edge clocks the timer too, so it always starts a conversion from zero: a reset
+  // released on a clock edge can leave it counted on.
+  clock_gate timer_gate    (.CLK(CLK),       .GATE(!RST_N | active | START),                 .GCLK(timer_clk));
+  clock_gate timer_hi_gate (.CLK(timer_clk), .GATE(!RST_N | !active | phase_end | &timer[3:0]), .GCLK(timer_hi_clk));
 
   always_ff @(posedge timer_clk or negedge RST_N)
-    if (!RST_N)         timer[3:0] <= 4'd0;
-    else if (phase_end) timer[3:0] <= 4'd0;
-    else                timer[3:0] <= timer[3:0] + 4'd1;
+    if (!RST_N)                   timer[3:0] <= 4'd0;
+    else if (phase_end || !active) timer[3:0] <= 4'd0;
+    else                          timer[3:0] <= timer[3:0] + 4'd1;
 
   always_ff @(posedge timer_hi_clk or negedge RST_N)
-    if (!RST_N)         timer[10:4] <= 7'd0;
-    else if (phase_end) timer[10:4] <= 7'd0;
-    else                timer[10:4] <= timer[10:4] + 7'd1;
+    if (!RST_N)                   timer[10:4] <= 7'd0;
+    else if (phase_end || !active) timer[10:4] <= 7'd0;
+    else                          timer[10:4] <= timer[10:4] + 7'd1;
 
   // next phase and its outputs
   phase_t phase_next;

@@ -1,11 +1,13 @@
-"""Comparator decision delay at each pixel level of a run, and its spread.
+"""Comparator decision delay in every window of a run, its spread, and the residual offset.
 
-Each period of the run auto-zeroes the comparator, holds the ramp, resets it and lets it rise
-again. The decision is due where the rising ramp passes the level that it held when the
-auto-zero switches opened; the delay runs from that crossing to CMP at half the supply. The
-offset is the ramp's overshoot of that level at the decision, referred to the pixel (equal Cpix
-and Cramp). It holds the delay times the slope as well, which is common to every mismatch sample,
-so only its spread over samples is the residual offset.
+The auto-zero level is the preamp's input difference G1 - G2 just before G2's switch opens:
+there the preamp stands in unity feedback, so the difference is its own offset. A decision is
+due where G1 - G2 rises back through that level, and the delay runs from there to CMP at half
+the supply. Switch injection moves the crossing by the same amount in every window, so it drops
+out of the spread. The offset is the ramp's rise past the level it held when the switches opened,
+at the first reset decision: referred to the pixel (equal Cpix and Cramp), it holds the delay
+times the slope as well, which is common to every mismatch sample, so only its spread over
+samples is the residual offset.
 """
 
 import argparse
@@ -17,55 +19,60 @@ except ImportError:
     import waveform
 
 
-def decisions(table, vdd, period, hold_at, window_at, window):
-    """(pixel, delay, offset) for each period that the run holds in full."""
-    time = table["time"]
-    ramp, cmp, pix = (waveform.column(table, name) for name in ("ramp", "cmp", "pix"))
-    rises = waveform.crossings(time, cmp, vdd / 2, "rise")
-    found = []
-    start = 0.0
-    while start + window_at + window <= time[-1]:
-        held = waveform.value_at(time, ramp, start + hold_at)
-        opens = start + window_at
-        if waveform.value_at(time, cmp, opens) > vdd / 2:
-            raise waveform.WaveformError(f"period at {start:g} s: CMP is high when the window opens")
-        passes = waveform.crossings(time, ramp, held, "rise")
-        crossing = waveform.first_after(passes, opens, opens + window)
-        decision = waveform.first_after(rises, opens, opens + window)
-        if crossing is None or decision is None:
-            raise waveform.WaveformError(f"period at {start:g} s: the ramp or CMP never rose in the window")
-        offset = waveform.value_at(time, ramp, decision) - held
-        found.append((waveform.value_at(time, pix, crossing), decision - crossing, offset))
-        start += period
+def decisions(table, vdd):
+    """(pixel, delay) of every window, and the offset of the first reset decision."""
+    time, half = table["time"], vdd / 2
+    ramp, cmp, pix, g1, g2, az2, ramp_rst = (waveform.column(table, name) for name in ("ramp", "cmp", "pix", "g1", "g2", "az2", "ramp_rst"))
+    difference = g1 - g2
+    rises = waveform.crossings(time, cmp, half, "rise")
+    holds = waveform.crossings(time, az2, half, "fall")
+    releases = waveform.crossings(time, ramp_rst, half, "fall")
+    found, offset = [], None
+    for index, hold in enumerate(holds):
+        level = waveform.value_at(time, difference, hold - 1e-9)
+        held = waveform.value_at(time, ramp, hold)
+        end = holds[index + 1] if index + 1 < len(holds) else time[-1]
+        # the reset and the signal window; a later release is the next conversion's pre-ramp
+        windows = releases[(releases > hold) & (releases < end)][:2]
+        if not len(windows):
+            raise waveform.WaveformError(f"auto-zero at {hold:g} s: no window follows")
+        for number, start in enumerate(windows):
+            later = releases[releases > start]
+            stop = min(later[0] if len(later) else end, end)
+            if waveform.value_at(time, cmp, start) > half:
+                raise waveform.WaveformError(f"window at {start:g} s: CMP is high when it opens")
+            crossing = waveform.first_after(waveform.crossings(time, difference, level, "rise"), start, stop)
+            decision = waveform.first_after(rises, start, stop)
+            if crossing is None or decision is None:
+                raise waveform.WaveformError(f"window at {start:g} s: no crossing or no decision")
+            found.append((waveform.value_at(time, pix, crossing), decision - crossing))
+            if offset is None:
+                offset = waveform.value_at(time, ramp, decision) - held
     if not found:
-        raise waveform.WaveformError("the run holds no whole period")
-    return found
+        raise waveform.WaveformError("the run holds no auto-zero followed by a window")
+    return found, offset
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("table")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--period", type=float, required=True, help="s")
-    parser.add_argument("--hold-at", type=float, required=True, help="time in each period at which the ramp is held, s")
-    parser.add_argument("--window-at", type=float, required=True, help="time in each period at which the ramp is released, s")
-    parser.add_argument("--window", type=float, required=True, help="length of the window, s")
-    parser.add_argument("--levels", type=int, required=True, help="periods expected")
+    parser.add_argument("--windows", type=int, required=True, help="decisions expected")
     args = parser.parse_args(argv)
     try:
-        found = decisions(waveform.read_table(args.table), args.vdd, args.period, args.hold_at, args.window_at, args.window)
-        if len(found) != args.levels:
-            raise waveform.WaveformError(f"{len(found)} periods in the run, {args.levels} expected")
+        found, offset = decisions(waveform.read_table(args.table), args.vdd)
+        if len(found) != args.windows:
+            raise waveform.WaveformError(f"{len(found)} decisions in the run, {args.windows} expected")
     except waveform.WaveformError as error:
         print(f"comp_delay: {error}", file=sys.stderr)
         return 2
-    for index, (pixel, delay, offset) in enumerate(found, 1):
+    for index, (pixel, delay) in enumerate(found, 1):
         print(f"pixel_{index}_v = {pixel:.4f}")
         print(f"delay_{index}_ns = {delay * 1e9:.3f}")
-    delays = [delay for _, delay, _ in found]
+    delays = [delay for _, delay in found]
     print(f"delay_max_ns = {max(delays) * 1e9:.3f}")
     print(f"delay_spread_ns = {(max(delays) - min(delays)) * 1e9:.3f}")
-    print(f"vos_mv = {found[0][2] * 1e3:.4f}")
+    print(f"vos_mv = {offset * 1e3:.4f}")
     return 0
 
 

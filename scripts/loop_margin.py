@@ -2,7 +2,9 @@
 
 Each loop's gain L = -v(return) / v(injected) is given as real and imaginary columns, so that a
 negative-feedback loop starts near 0 degrees at low frequency. The margin is 180 degrees plus
-the phase of L where |L| first falls through 1.
+the phase of L where |L| first falls through 1. A loop whose gain stays below 1 over the whole
+sweep cannot encircle -1 and has no phase margin to give: its peak gain is printed instead, and
+the figure is the worst margin of the loops that do cross.
 """
 
 import argparse
@@ -17,9 +19,12 @@ except ImportError:
 
 
 def phase_margin(frequency, gain):
+    """(margin, crossing frequency), or None for a loop whose gain never reaches 1."""
     magnitude = np.abs(gain)
+    if magnitude.max() < 1:
+        return None
     if magnitude[0] <= 1:
-        raise waveform.WaveformError("the loop gain is below 1 at the lowest frequency, so it never crosses")
+        raise waveform.WaveformError("the loop gain rises through 1 above the lowest frequency: widen the sweep or look at the loop")
     if np.real(gain[0]) <= 0:
         raise waveform.WaveformError("the loop gain is not positive at low frequency: the loop is not negative feedback")
     below = np.nonzero(magnitude <= 1)[0]
@@ -44,16 +49,24 @@ def main(argv=None):
         table = waveform.read_table(args.table)
         frequency = waveform.column(table, "frequency")
         margins = {}
+        peaks = {}
         for name in args.loops:
             gain = waveform.column(table, f"re_{name}") + 1j * waveform.column(table, f"im_{name}")
             margins[name] = phase_margin(frequency, gain)
+            peaks[name] = float(np.abs(gain).max())
+        if all(margin is None for margin in margins.values()):
+            raise waveform.WaveformError("no loop's gain reaches 1, so there is no margin to judge")
     except waveform.WaveformError as error:
         print(f"loop_margin: {error}", file=sys.stderr)
         return 2
-    for name, (margin, crossing) in margins.items():
-        print(f"pm_{name}_deg = {margin:.2f}")
-        print(f"unity_{name}_mhz = {crossing * 1e-6:.4f}")
-    print(f"phase_margin_deg = {min(margin for margin, _ in margins.values()):.2f}")
+    for name, found in margins.items():
+        print(f"peak_gain_{name} = {peaks[name]:.4f}")
+        if found is None:
+            print(f"# loop {name}: gain below 1 over the whole sweep, no phase margin")
+            continue
+        print(f"pm_{name}_deg = {found[0]:.2f}")
+        print(f"unity_{name}_mhz = {found[1] * 1e-6:.4f}")
+    print(f"phase_margin_deg = {min(found[0] for found in margins.values() if found):.2f}")
     return 0
 
 

@@ -3,31 +3,38 @@ import pytest
 
 from scripts import comp_delay
 
-PERIOD, HOLD_AT, WINDOW_AT, WINDOW = 1.2e-6, 0.33e-6, 0.44e-6, 0.64e-6
+SLOPE = 78.125e3
+STEP = 0.2e-9
 
 
-def run(path, delays, slope=78.125e3, held=0.0125, cmp_high_at_open=False):
-    """Ramps that pass the held level 16 counts after release, and CMP that follows by the given delays."""
-    time = np.arange(0, PERIOD * len(delays), 0.2e-9)
-    ramp = np.zeros_like(time)
-    cmp = np.zeros_like(time)
-    pix = np.zeros_like(time)
-    for index, delay in enumerate(delays):
-        start = index * PERIOD
-        inside = (time >= start + 0.12e-6) & (time < start + 0.28e-6)
-        ramp[inside] = slope * (time[inside] - start - 0.12e-6)
-        inside = (time >= start + 0.28e-6) & (time < start + 0.36e-6)
-        ramp[inside] = held
-        inside = (time >= start + WINDOW_AT) & (time < start + WINDOW_AT + WINDOW)
-        ramp[inside] = slope * (time[inside] - start - WINDOW_AT)
-        crossing = start + WINDOW_AT + held / slope
-        cmp[(time >= crossing + delay) & (time < start + WINDOW_AT + WINDOW)] = 1.8
+def run(path, delays, cmp_high_at_open=False, level=0.003):
+    """Conversions of two windows each: G1 - G2 crosses its auto-zero level 16 counts into each
+    window, and CMP follows by the given delays, two a conversion."""
+    period = 2.0e-6
+    time = np.arange(0, period * len(delays) / 2, STEP)
+    ramp, cmp, pix = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    az2, ramp_rst = np.zeros_like(time), np.full_like(time, 1.8)
+    difference = np.full_like(time, level - 0.05)
+    for conversion in range(len(delays) // 2):
+        start = conversion * period
+        az2[(time >= start) & (time < start + 0.28e-6)] = 1.8
+        pre = (time >= start + 0.12e-6) & (time < start + 0.28e-6)
+        ramp[pre] = SLOPE * (time[pre] - start - 0.12e-6)
+        ramp[(time >= start + 0.28e-6) & (time < start + 0.36e-6)] = SLOPE * 0.16e-6
+        difference[(time >= start) & (time < start + 0.28e-6)] = level
+        for window, (opens, closes) in enumerate([(0.44e-6, 1.08e-6), (1.2e-6, 1.9e-6)]):
+            inside = (time >= start + opens) & (time < start + closes)
+            ramp_rst[inside] = 0
+            ramp[inside] = SLOPE * (time[inside] - start - opens)
+            crossing = start + opens + 0.16e-6
+            difference[inside] = level + 0.5 * SLOPE * (time[inside] - crossing)
+            cmp[(time >= crossing + delays[2 * conversion + window]) & (time < start + closes)] = 1.8
+            pix[inside] = 1.5 - 0.3 * window
         if cmp_high_at_open:
-            cmp[(time >= start + WINDOW_AT - 5e-9) & (time < start + WINDOW_AT + 5e-9)] = 1.8
-        pix[(time >= start) & (time < start + PERIOD)] = 0.4 + 0.2 * index
+            cmp[(time >= start + 0.43e-6) & (time < start + 0.45e-6)] = 1.8
     with open(path, "w") as out:
-        out.write("time ramp cmp pix\n")
-        np.savetxt(out, np.array([time, ramp, cmp, pix]).T, fmt="%.9e")
+        out.write("time ramp cmp pix g1 g2 az2 ramp_rst\n")
+        np.savetxt(out, np.array([time, ramp, cmp, pix, difference + 0.9, np.full_like(time, 0.9), az2, ramp_rst]).T, fmt="%.9e")
     return str(path)
 
 
@@ -35,31 +42,31 @@ def figures(capsys):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
 
 
-def call(table, levels):
-    return comp_delay.main([table, "--vdd", "1.8", "--period", str(PERIOD), "--hold-at", str(HOLD_AT), "--window-at", str(WINDOW_AT),
-                            "--window", str(WINDOW), "--levels", str(levels)])
-
-
-@pytest.mark.parametrize("delays", [[5e-9, 8e-9, 6e-9], [8e-9, 6e-9, 5e-9]])
+@pytest.mark.parametrize("delays", [[130e-9, 154e-9, 131e-9, 150e-9], [154e-9, 130e-9, 150e-9, 131e-9]])
 def test_spread_in_either_order(tmp_path, capsys, delays):
-    assert call(run(tmp_path / "run.txt", delays), 3) == 0
+    assert comp_delay.main([run(tmp_path / "run.txt", delays), "--vdd", "1.8", "--windows", "4"]) == 0
     found = figures(capsys)
-    assert found["delay_spread_ns"] == pytest.approx(3.0, abs=0.01)
-    assert found["delay_max_ns"] == pytest.approx(8.0, abs=0.15)
-    assert found["delay_1_ns"] == pytest.approx(delays[0] * 1e9, abs=0.15)
-    assert found["pixel_3_v"] == pytest.approx(0.8)
+    assert found["delay_spread_ns"] == pytest.approx(24.0, abs=0.3)
+    assert found["delay_max_ns"] == pytest.approx(154.0, abs=0.3)
+    assert found["delay_2_ns"] == pytest.approx(delays[1] * 1e9, abs=0.3)
+    assert found["pixel_2_v"] == pytest.approx(1.2)
 
 
-def test_offset_is_the_overshoot_at_the_decision(tmp_path, capsys):
-    assert call(run(tmp_path / "run.txt", [10e-9, 10e-9], slope=78.125e3), 2) == 0
-    # 10 ns at 78.125 mV/us overshoots by 0.78 mV
-    assert figures(capsys)["vos_mv"] == pytest.approx(0.78125, abs=0.01)
+def test_offset_is_the_ramp_overshoot_at_the_first_decision(tmp_path, capsys):
+    assert comp_delay.main([run(tmp_path / "run.txt", [40e-9, 60e-9]), "--vdd", "1.8", "--windows", "2"]) == 0
+    # 40 ns at 78.125 mV/us overshoots the held level by 3.125 mV
+    assert figures(capsys)["vos_mv"] == pytest.approx(3.125, abs=0.05)
+
+
+def test_auto_zero_level_is_taken_per_run(tmp_path, capsys):
+    assert comp_delay.main([run(tmp_path / "run.txt", [40e-9, 60e-9], level=-0.004), "--vdd", "1.8", "--windows", "2"]) == 0
+    assert figures(capsys)["delay_1_ns"] == pytest.approx(40.0, abs=0.3)
 
 
 def test_stale_high_comparator_fails(tmp_path):
-    assert call(run(tmp_path / "run.txt", [5e-9, 5e-9], cmp_high_at_open=True), 2) == 2
+    assert comp_delay.main([run(tmp_path / "run.txt", [40e-9, 60e-9], cmp_high_at_open=True), "--vdd", "1.8", "--windows", "2"]) == 2
 
 
 def test_missing_table_and_wrong_count_fail(tmp_path):
-    assert call(str(tmp_path / "none.txt"), 2) == 2
-    assert call(run(tmp_path / "run.txt", [5e-9, 5e-9]), 3) == 2
+    assert comp_delay.main([str(tmp_path / "none.txt"), "--vdd", "1.8", "--windows", "2"]) == 2
+    assert comp_delay.main([run(tmp_path / "run.txt", [40e-9, 60e-9]), "--vdd", "1.8", "--windows", "3"]) == 2

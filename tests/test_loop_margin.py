@@ -25,7 +25,7 @@ def write(path, loops):
 
 
 def figures(capsys):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if " = " in line}
 
 
 def test_single_pole_is_ninety_degrees(tmp_path, capsys):
@@ -49,8 +49,18 @@ def test_worse_loop_in_either_order(tmp_path, capsys, order):
     assert figures(capsys)["phase_margin_deg"] == pytest.approx(51.8, abs=1.0)
 
 
+def test_loop_below_unity_gives_no_margin_and_the_other_judges(tmp_path, capsys):
+    loops = {"a": loop(0.5, [1e5]), "b": loop(100, [1e5])}
+    assert loop_margin.main([write(tmp_path / "t.txt", loops), "--loops", "a", "b"]) == 0
+    found = figures(capsys)
+    assert "pm_a_deg" not in found and found["peak_gain_a"] == pytest.approx(0.5, rel=1e-3)
+    assert found["phase_margin_deg"] == pytest.approx(90.6, abs=0.3)
+
+
 def test_positive_feedback_and_no_crossing_fail(tmp_path):
     assert loop_margin.main([write(tmp_path / "t.txt", {"a": -loop(100, [1e5])}), "--loops", "a"]) == 2
     assert loop_margin.main([write(tmp_path / "u.txt", {"a": loop(0.5, [1e5])}), "--loops", "a"]) == 2
+    # a loop that rises through 1 inside the sweep is not judged from a partial view
+    assert loop_margin.main([write(tmp_path / "w.txt", {"a": loop(0.5, [1e5]) * (1 + 2j * np.pi * FREQUENCY / 1e4)}), "--loops", "a"]) == 2
     assert loop_margin.main([str(tmp_path / "none.txt"), "--loops", "a"]) == 2
     assert loop_margin.main([write(tmp_path / "v.txt", {"a": loop(100, [1e5])}), "--loops", "b"]) == 2

@@ -96,3 +96,71 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 0 0 {name=Cband model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 500 -330 0 0 {name=l21 lab=OUT1}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l22 lab=VSSA}
 T {band limit, about 90 fF: sets tau1 and the noise bandwidth} 520 -300 0 0 0.2 0.2 {}
+T {Output clamp. Md senses OUT1 like the stage-2 input device and Mth sinks one bias finger, so CLX
+rests near VSSV until OUT1 falls some 50 to 100 mV below its auto-zero level. Beyond that Md's excess
+lifts CLX and Mt passes it into OUT1. Both decisions then leave the same clamped state, whatever the
+pixel step, and near the trip point the clamp is off and adds no load or noise} 700 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -500 0 0 {name=Md
+L=2.4
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -530 0 1 {name=l23 lab=VDDV}
+C {devices/lab_pin.sym} 780 -500 0 0 {name=l24 lab=OUT1}
+C {devices/lab_pin.sym} 820 -470 0 1 {name=l25 lab=CLX}
+C {devices/lab_pin.sym} 820 -500 0 1 {name=l26 lab=VDDV}
+T {clamp sense: a fifth of the mirror W/L, about 0.75 uA at the auto-zero level} 840 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=Mth
+L=2
+W=1.5
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -330 0 1 {name=l27 lab=CLX}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l28 lab=NB}
+C {devices/lab_pin.sym} 820 -270 0 1 {name=l29 lab=VSSV}
+C {devices/lab_pin.sym} 820 -300 0 1 {name=l30 lab=VSSA}
+T {clamp threshold: one bias finger, 1.1 uA, about 1.4 times the sense current at rest} 840 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -400 0 0 {name=Mt
+L=0.5
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -430 0 1 {name=l31 lab=CLX}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=l32 lab=OUT1}
+C {devices/lab_pin.sym} 1020 -370 0 1 {name=l33 lab=OUT1}
+C {devices/lab_pin.sym} 1020 -400 0 1 {name=l34 lab=VDDV}
+T {clamp diode CLX to OUT1, small for little load on OUT1} 1040 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=Mk
+L=0.5
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -230 0 1 {name=l35 lab=D1}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l36 lab=D1}
+C {devices/lab_pin.sym} 1020 -170 0 1 {name=l37 lab=OUT1}
+C {devices/lab_pin.sym} 1020 -200 0 1 {name=l38 lab=VSSA}
+T {D1 clamp: D1 stays within one threshold of OUT1, so the open G1 switch never sees D1 near VDDV} 1040 -230 0 0 0.2 0.2 {}

@@ -16,8 +16,8 @@ C {devices/ipin.sym} -200 -310 0 0 {name=p8 lab=SLEEP_B}
 C {devices/iopin.sym} -200 -280 0 0 {name=p9 lab=CMP}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=Mh1
 L=0.15
-W=12
-nf=1 mult=1
+W=24
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 120 -530 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l2 lab=SLEEP}
 C {devices/lab_pin.sym} 120 -470 0 1 {name=l3 lab=HMID}
 C {devices/lab_pin.sym} 120 -500 0 1 {name=l4 lab=VDDA}
-T {header pair: about 0.4 kohm in all, under 10 mV at 12 uA} 140 -540 0 0 0.2 0.2 {}
+T {header pair: about 0.2 kohm in all. Twice what the drop alone needs: the preamp clamp sense draws a current that follows OUT1, and through a stiffer VDDV it cannot close a positive loop around the G2 auto-zero loop at ss_cold} 140 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=Mh2
 L=0.15
-W=12
-nf=1 mult=1
+W=24
+nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"

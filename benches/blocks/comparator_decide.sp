@@ -23,7 +23,8 @@ vib ibm ib_cmp 0
 .param t_wake=100n
 .param ta_pre='t_wake+120n' ta_hold='ta_pre+160n' ta_rst='ta_hold+80n' ta_ramp='ta_rst+80n' ta_end='ta_ramp+640n'
 .param tb_az='ta_end+20n' tb_pre='tb_az+120n' tb_hold='tb_pre+160n' tb_rst='tb_hold+80n' tb_ramp='tb_rst+80n' tb_end='tb_ramp+640n'
-.param tb_sig='tb_end+300n' tb_send='tb_sig+3000n'
+* signal ramp long enough for the pixel step to cross
+.param tb_sig='tb_end+300n' t_sig_ramp='(pix_step+0.06)/slope_nom' tb_send='tb_sig+t_sig_ramp'
 .param tc_az='tb_send+20n' tc_pre='tc_az+120n' tc_hold='tc_pre+160n' tc_rst='tc_hold+80n' tc_ramp='tc_rst+80n' tc_end='tc_ramp+2960n'
 .param az2_delay=20n az1_delay=40n edge=0.5n
 
@@ -61,7 +62,7 @@ vramp ramp_d 0 pwl(0 0
 + {ta_ramp} 0 {ta_end} {slope_x8*640n} {ta_end+5n} 0
 + {tb_pre} 0 {tb_hold} {slope_nom*160n} {tb_rst} {slope_nom*160n} {tb_rst+5n} 0
 + {tb_ramp} 0 {tb_end} {slope_nom*640n} {tb_end+5n} 0
-+ {tb_sig} 0 {tb_send} {slope_nom*3000n} {tb_send+5n} 0
++ {tb_sig} 0 {tb_send} {slope_nom*t_sig_ramp} {tb_send+5n} 0
 + {tc_pre} 0 {tc_hold} {slope_nom*160n} {tc_rst} {slope_nom*160n} {tc_rst+5n} 0
 + {tc_ramp} 0 {tc_end} {slope_slow*2960n} {tc_end+5n} 0)
 rramp ramp_d ramp 1k
@@ -78,7 +79,9 @@ cload cmp 0 5f
 .save v(ramp) v(pix) v(cmp) v(vdda) v(vssa) i(vsupply) i(vib)
 .save v(xdut.g1) v(xdut.g2) v(xdut.d1) v(xdut.out1) v(xdut.vddv) v(xdut.vssv) v(xdut.nb)
 
-.tran 0.1n {tc_end+300n} 0 1n
+* gear: with the trapezoidal rule one ramp reset at ff_hot stalled on a too-small time step
+.option method=gear
+.tran 0.1n {tc_end+300n} 0 0.2n
 
 * auto-zero levels of the ramp, stored when G1's switch opens
 .meas tran vrz_a find v(ramp) at={ta_hold+az1_delay+10n}
@@ -117,8 +120,11 @@ cload cmp 0 5f
 .meas tran tf_sig when v(cmp)='vdd/2' fall=1 td={tb_sig}
 .meas tran tf_c when v(cmp)='vdd/2' fall=1 td={tc_ramp}
 
-* supply while awake with CMP low, and the rail drops
+* supply while awake with CMP low, and the rail drops; also early in the signal ramp, where the
+* output clamp carries the whole tail current
 .meas tran i_vdda avg i(vsupply) from={tb_ramp} to={tb_ramp+500n}
+.meas tran i_vdda_sig avg i(vsupply) from={tb_sig+100n} to={tb_sig+600n}
+.meas tran i_ib_sig avg i(vib) from={tb_sig+100n} to={tb_sig+600n}
 .meas tran i_ib avg i(vib) from={tb_ramp} to={tb_ramp+500n}
 .meas tran vddv_avg avg v(xdut.vddv) from={tb_ramp} to={tb_ramp+500n}
 .meas tran vdda_avg avg v(vdda) from={tb_ramp} to={tb_ramp+500n}
@@ -135,6 +141,7 @@ cload cmp 0 5f
 .meas tran cmp_edge_ns param='(t90_b - t10_b) * 1e9'
 .meas tran supply_ua param='(i_ib - i_vdda) * 1e6'
 .meas tran power_uw param='vdd * (i_ib - i_vdda) * 1e6'
+.meas tran power_clamped_uw param='vdd * (i_ib_sig - i_vdda_sig) * 1e6'
 .meas tran rail_drop_mv param='(vdda_avg - vddv_avg + vssv_avg - vssa_avg) * 1000'
 
 * the deck runs in batch mode: the control block only sets the thread count

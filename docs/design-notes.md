@@ -30,3 +30,72 @@ filter resistor is now 100 kohm and the pass devices 1.5 um wide; the error is b
 x8 pre-ramp is still short after a mode change (20 to 61 mV against 100 mV), so the first x8
 reset decision comes early in its window; the filter time constant is only about 10 ns, so the
 filter does little against reference noise in the ramp's band.
+
+## Comparator
+
+**Preamp tail starved at ss_cold.** CMP was high before every ramp at ss_cold and the supply
+current was only 5.8 uA. A pfet_01v8 mirror needs 1.12 to 1.25 V of Vsg at 3 uA at ss_cold,
+which left the tail node at 20 mV. The mirror and the stage-2 PMOS are pfet_01v8_lvt, which need
+0.82 V there.
+
+**Bias pin too high.** IB_CMP sat at 1.46 V at ss_cold, so the bench mirror went into triode and
+delivered 0.86 uA. The bias-pin cut (W 1, L 0.5) has its source at NB, about 0.74 V up, and body
+effect left it almost no overdrive. The cut devices are now W 2, L 0.15 and the pin sits near NB.
+
+**Slow CMP edge.** A single output inverter gave 2.35 ns at tt and 2.97 ns at ss_cold at nominal
+slope. Three inverters in a row give 0.85 to 1.33 ns.
+
+**Offset stored from supply droop.** At ff_hot the nominal delay was 186 ns against 76 ns at tt,
+and a slow ramp never decided. During auto-zero stage 2's output rests near the inverter's trip
+point, so the inverter crowbars and VDDV sagged 40 mV; when G2's switch opens the comparator
+decides and VDDV recovers while G1 is still tied to D1, which stored 2 to 4 mV of offset. The
+first two inverters are long-channel, and the headers and footers were widened (W 12 and W 6).
+
+**Tail current and power too high.** The tail ran at 7.4 uA instead of 6 and the comparator drew
+25.1 uW at tt, because a 1 um-wide bias diode and a 6 um tail do not scale by width alone
+(narrow-width effect). Diode, tail and stage-2 load are now built from equal 1.5 um fingers, and
+stage 2 runs at 3 uA: 16.6 uW.
+
+**Regular-threshold auto-zero switches barely conduct.** At tt, G1 ended the pre-ramp 26 mV away
+from D1 and G2 33 mV away from OUT1, through about 660 kohm. The auto-zero level is 0.8 to 1.1 V,
+where a regular pfet (|Vt| about 1.0 to 1.1 V) and a regular nfet with about 1 V of source-body
+bias are both nearly off. Both switches are nfet_01v8_lvt plus pfet_01v8_lvt (W 1, L 0.5); when
+open, each gate is reverse-biased by at least 0.5 V.
+
+**Sleep current overstated by the bench.** The comparator's sleep current read about 1 uA because
+the bench mirror's reference drew from the measured supply. The bench mirrors have their own
+supply.
+
+## Logic
+
+**Chatter at the window's start stopped the count near 0.** The first two reads of a window carry
+CMP from before it through the synchroniser, so two lows from before the window armed the stop.
+Two skip states now make only CMP sampled inside the window count.
+
+**Gated groups stayed unknown under reset in Icarus.** RST_N starts low, so there is no reset
+edge, and the gated clocks never fired. Every clock gate also opens while RST_N is low, so the
+free clock resets everything.
+
+**Hold race in the chained clock gates.** A gate clocked by the gate below it latched carries
+launched by CLK, racing its own delayed clock edge. A chained gate's enable uses only its own
+group's carry and CLR.
+
+**Counter power.** Nibble-wide clock gating on every group would draw about 41 uW, because each
+dlclkp costs about 4 uW on its clock pin. Only bit 0, the synchroniser, the stop-state gate and
+the gate for bits 1 to 3 see every clock; bits 4 to 7 and 8 to 11 hang on a chain of gates fired
+on carry or borrow.
+
+**First conversion after reset never started.** In the column bench RST_N was released 0.1 ns
+after a clock edge, which the bridges put on the same event. The window timer's gate, open under
+reset, passed that edge with RST_N already high, so the timer counted to 17 in the idle state and
+the first phase, waiting for 11, never ended. The timer is now clocked by START and cleared while
+idle, so a conversion always starts it from zero whatever the reset timing.
+
+**Two columns cannot share ngspice with Icarus.** A second d_cosim instance of the same .vvp stops
+with "This VVP simulation has already run and can not be reused" and then crashes, because Icarus
+runs one simulation a process. The wakeup bench's two columns share one Verilog top
+(benches/wakeup_logic.sv).
+
+**The two-column logic hung ngspice.** With both columns' 48 outputs on one port, the wakeup
+bench made no progress past its first timestep, while the same Verilog ran in Icarus alone in a
+second. ivlng hangs on a port wider than 32 bits; each column now has its own 24-bit output port.
