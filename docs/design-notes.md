@@ -99,3 +99,45 @@ runs one simulation a process. The wakeup bench's two columns share one Verilog 
 **The two-column logic hung ngspice.** With both columns' 48 outputs on one port, the wakeup
 bench made no progress past its first timestep, while the same Verilog ran in Icarus alone in a
 second. ivlng hangs on a port wider than 32 bits; each column now has its own 24-bit output port.
+
+## Comparator delay against the pixel step
+
+**The signal decision came 24 ns after the reset decision at nominal slope.** At tt the
+comparator decided 134 ns after the crossing in the reset window and 158 to 167 ns in the signal
+window (36 ns of spread on the comp_delay bench), so the nominal-slope code was 2.3 LSB high
+against 1 count. The main cause is the reset decision's start-up transient: with tau1 about
+120 ns, the reset ramp starts only 1.3 tau1 before its crossing and decides early, while the
+signal decision, after a long stretch far below the trip point, sits at its steady-state delay. A
+faster preamp cannot hold the noise within the power budget (gate-referred noise goes as
+1/(gm tau1) and was already 58.6 uV at ff_hot against 60). The preamp now has an output clamp: a
+sense PMOS at the mirror's current density against a threshold finger on NB, which feeds OUT1
+through a diode once OUT1 falls about 50 to 100 mV below its auto-zero level. Both decisions then
+follow the same clamped path up to the release point, and near the trip point the clamp is off,
+so it adds no load and no noise there. The signal and reset decisions now agree within 1 ns at
+every corner for steps of 0.05 to 0.8 V (comparator_delay block bench).
+
+**Clamp too weak at ff_hot.** With a W 0.42, L 2 sense device the difference was still 9 ns at
+ff_hot: the sense PMOS runs at strong-inversion Vsg, so its current grows only 1.3 times per
+40 mV, and its narrow-width ratio moves 20% over corners. At W 1, L 2.4 it rests at 0.65 to 0.73
+of the threshold current at every corner (W 1, L 2 half-engaged at rest at ff_hot and cost gain).
+
+**G1 charged through its open switch.** With OUT1 clamped, M1 turns off and D1 rose to 1.87 V at
+ff_hot, leaving the open G1 switch's LVT PMOS only 0.11 V into cut-off with 0.8 V across it. It
+leaked 7 fC into G1 over a 10 us ramp (about 8 mV), and the signal decision at a 0.8 V step came
+137 ns early. A diode from D1 to OUT1 keeps D1 within a threshold of OUT1; the leak is now 3 aC.
+
+**Positive loop around the G2 auto-zero loop at ss_cold.** The az_loop bench found the G2 loop
+gain negative at low frequency (-317). The clamp's sense current through the 0.4 kohm headers
+moved VDDV, and D1 and G1 followed it through the closed G1 switch. The headers are twice as wide
+(about 0.2 kohm), and the loop gain is +159 with 92 degrees of margin; the comparator's sleep
+current at ff_hot rose from 5.1 to 12.4 nA.
+
+**Timestep too small in the block bench.** comparator_decide stalled at ff_hot with a 0.05 V
+step; it runs with gear integration, whose delays agree with the trapezoidal runs within 0.3 ns.
+
+## Benches
+
+**Loop broken at the wrong place.** The first az_loop deck opened the G2 loop at OUT1, between
+the preamp and the switch, and so took the 1 pF of the switch and Cm off the preamp's output: it
+showed a resonance and 18 degrees of margin. Each loop is now opened at the preamp's gate, a high
+impedance, with the switch and capacitor on the return side.
