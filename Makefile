@@ -37,7 +37,7 @@ sim: all venv
 signoff: all venv
 	$(ACTIVATE) && signoff run signoff/column.toml
 
-test: all venv
+test: all venv logic-test
 	$(ACTIVATE) && python -m pytest -q tests
 
 clean:

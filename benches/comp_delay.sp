@@ -9,25 +9,9 @@ comp_delay: comparator delay in both windows of six nominal-slope conversions
 .include column_logic.inc
 .include bench_bias.inc
 .include bench_pixel.inc
+.include column_bench.inc
 
-* supplies, each through its source resistance
-Vdda vdda_src 0 {vdd}
-Rdda vdda_src vdda 2
-Vddd vddd_src 0 {vdd}
-Rddd vddd_src vddd 2
-Vpix vpix_src 0 {vdd_pix}
-Rpix vpix_src vdd_pix 5
-Vbias vddb 0 {vdd}
-
-* bias mirrors, with meters on the pins
-Xbias ib_cmp_b ib_ramp_b vddb 0 bench_bias icmp=1u iramp=0.5u
-Vm_cmp ib_cmp_b ib_cmp 0
-Vm_ramp ib_ramp ib_ramp_b 0
-
-* clock and logic inputs
-Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 4.8n 10n)
-Rclk clk_src clk 50
-Vrst rst_n 0 pwl(0 0 47n 0 47.2n {vdd})
+* logic inputs
 Vsleep_en sleep_en 0 0
 Vx8 x8 0 0
 Vstart start 0 pwl(0 0
