@@ -32,7 +32,7 @@ $(VENV)/.done: requirements.txt
 
 # the column at the typical corner: CDS codes of the eightfold run
 sim: all venv
-	$(ACTIVATE) && signoff sim signoff/column.toml column_x8 --corner tt
+	$(ACTIVATE) && signoff sim signoff/column.toml column_x8 --corner tt --samples 0
 
 signoff: all venv
 	$(ACTIVATE) && signoff run signoff/column.toml

@@ -10,8 +10,10 @@ T {Cm = 4 units, equal to Cpix + Cramp, so G2 sees the same load as G1} 60 -280 
 T {alpha = Cpix / C(G1) is about 0.49 with the pair gate and switches} 60 -500 0 0 0.2 0.2 {}
 T {Auto-zero switches} 560 -560 0 0 0.3 0.3 {}
 T {LVT: the auto-zero level sits 0.7 to 0.8 V below VDDV, where a regular PMOS (|Vt| near 1.1 V at ss_cold)
-and a regular NMOS with its body effect are both off. Open, each gate is reverse-biased by 0.5 V or
-more, so L = 0.5 um keeps the off leakage small} 560 -520 0 0 0.2 0.2 {}
+and a regular NMOS with its body effect are both off. Open, each gate is reverse-biased by 0.4 V or
+more, so L = 0.5 um keeps the off leakage small. OUT1 alone rises to within 50 mV of VDDV after a
+decision; there an open LVT PMOS leaks 5 to 15 nA at ff_hot, so the G2 switch is split in two and
+its middle node AZM is held at D1, which stays a threshold below VDDV} 560 -520 0 0 0.2 0.2 {}
 T {N and P of equal W*L so their charge injection cancels} 560 -500 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -520 0 0 {name=p1 lab=PIX}
 C {devices/iopin.sym} -200 -490 0 0 {name=p2 lab=RAMP}
@@ -93,7 +95,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l25 lab=OUT1}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=AZ2}
-C {devices/lab_pin.sym} 620 -170 0 1 {name=l27 lab=G2}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l27 lab=AZM}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l28 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=Mtg2p
 L=0.5
@@ -108,6 +110,54 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l29 lab=OUT1}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l30 lab=AZ2_B}
-C {devices/lab_pin.sym} 820 -170 0 1 {name=l31 lab=G2}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=l31 lab=AZM}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 lab=VDDA}
-T {G2 to OUT1, opens first} 660 -260 0 0 0.2 0.2 {}
+T {G2 to OUT1, opens first: OUT1 to AZM, then AZM to G2} 660 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -40 0 0 {name=Mtg3n
+L=0.5
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l40 lab=AZM}
+C {devices/lab_pin.sym} 580 -40 0 0 {name=l41 lab=AZ2}
+C {devices/lab_pin.sym} 620 -10 0 1 {name=l42 lab=G2}
+C {devices/lab_pin.sym} 620 -40 0 1 {name=l43 lab=VSSA}
+T {AZM to G2, same as Mtg2n} 660 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -40 0 0 {name=Mtg3p
+L=0.5
+W=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l44 lab=G2}
+C {devices/lab_pin.sym} 780 -40 0 0 {name=l45 lab=AZ2_B}
+C {devices/lab_pin.sym} 820 -10 0 1 {name=l46 lab=AZM}
+C {devices/lab_pin.sym} 820 -40 0 1 {name=l47 lab=VDDA}
+T {AZM to G2, same as Mtg2p} 860 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=Mhold
+L=0.5
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l48 lab=AZM}
+C {devices/lab_pin.sym} 980 -40 0 0 {name=l49 lab=AZ2}
+C {devices/lab_pin.sym} 1020 -10 0 1 {name=l50 lab=D1}
+C {devices/lab_pin.sym} 1020 -40 0 1 {name=l51 lab=VDDA}
+T {holds AZM at D1 while open; carries only the OUT1-side leakage} 1060 -100 0 0 0.2 0.2 {}

@@ -141,3 +141,18 @@ step; it runs with gear integration, whose delays agree with the trapezoidal run
 the preamp and the switch, and so took the 1 pF of the switch and Cm off the preamp's output: it
 showed a resonance and 18 degrees of margin. Each loop is now opened at the preamp's gate, a high
 impedance, with the switch and capacitor on the return side.
+
+**x8 codes 0.9 LSB high at ff_hot.** At ff_hot every eightfold conversion read about +0.9 LSB,
+and a block bench at the x8 slope put the signal decision 13.4 ns after the reset decision
+(0.09 ns at tt), while nominal slope was fine. The open G2 auto-zero switch's LVT PMOS has its
+gate at VDDA, and after an x8 reset decision the ramp runs about 0.3 V further, so OUT1 rises to
+within 50 mV of VDDV and that device is barely off: it leaked 5 to 15 nA into G2 at ff_hot and
+moved the held trip level by about 4 mV before the signal decision. The G2 switch is now two
+switches in series (OUT1 to AZM to G2) with AZM held at D1 through a regular PMOS while they are
+open, so the device on the G2 side keeps at least 0.4 V of reverse gate bias. The x8 real errors
+at ff_hot are now -0.26 to -0.03 LSB (column_x8, schematic).
+
+**First x8 conversion after a mode change.** The ramp source's extra x8 branches take about
+0.4 us to wake, so the first x8 conversion's pre-ramp reaches only 57 to 85 mV instead of 87 to
+112 mV and its reset decision comes 15 to 17 counts into the window instead of 21. Both windows
+still see the same slope within 1%, and DOUT equals its clock-grid prediction; no change was made.
