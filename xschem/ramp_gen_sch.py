@@ -6,11 +6,12 @@ import sys
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
 
 # design values
-M1_W, M1_L = 0.42, 3.4       # mirror unit
-M2_W, M2_L = 1.0, 0.3        # cascode
+N_REF = 8                    # reference division, IB_RAMP = N_REF x 0.5 uA
+M1_W, M1_L = 1.2, 8.0        # mirror unit
+M2_W, M2_L = 2.0, 0.3        # cascode
 SW_W, SW_L = 1.0, 0.15       # steering switch
-R_LS = 120   # level shift, um of 0.35 um poly
-R_F = 100                    # gate filter, um
+R_LS = 2                     # level shift, um of 0.35 um poly
+R_F = 25                     # gate filter, um
 CI_W, CI_L, CI_MF = 27.1, 27.1, 4
 
 PORTS = ["VDDA", "VSSA", "IB_RAMP", "X8", "RAMP_EN", "RAMP_RST", "SLEEP", "SLEEP_B", "RAMP"]
@@ -47,13 +48,17 @@ mos("nfet", "MIE3", "EN_B", "RAMP_EN", "EN_NM", "VSSA", 0.42, 0.3, "stacked, two
 mos("nfet", "MIE4", "EN_NM", "RAMP_EN", "VSSA", "VSSA", 0.42, 0.3, "stacked, two off devices in either state")
 
 # reference: diode, replica switch, cascode, level shift, bias pin cut
-mos("pfet", "MD1", "XD", "D", "VDDA", "VDDA", M1_W, M1_L, "mirror unit, Vov 0.33 V at 0.5 uA, same as each branch")
-mos("pfet", "MDS", "XDR", "SLEEP", "XD", "VDDA", SW_W, SW_L, "replica of the branch switch drop, off in sleep")
-mos("pfet", "MD2", "D", "G2", "XDR", "XDR", M2_W, M2_L, "cascode replica, body on source, wide for low Vgs")
-res("RLS", "D", "G2", R_LS, "120 kohm level shift, mirror Vds 0.37 to 0.49 V")
+for k in range(1, N_REF + 1):
+    mos("pfet", "MD1_%d" % k, "XD", "D", "VDDA", "VDDA", M1_W, M1_L,
+        "diode unit %d of %d: divides IB_RAMP and its noise by %d" % (k, N_REF, N_REF))
+mos("pfet", "MDS", "XDR", "SLEEP", "XD", "VDDA", N_REF * SW_W, SW_L,
+    "replica of the branch switch drop at %dx the current, off in sleep" % N_REF)
+mos("pfet", "MD2", "D", "G2", "XDR", "XDR", N_REF * M2_W, M2_L,
+    "cascode replica at %dx the current, body on source, wide for low Vgs" % N_REF)
+res("RLS", "D", "G2", R_LS, "3 kohm level shift, small so the IB_RAMP pin stays at 0.24 V at ss_cold")
 mos("nfet", "MC1", "G2", "SLEEP_B", "CUT", "VSSA", 1.0, 0.15, "bias pin cut, first of two stacked")
 mos("nfet", "MC2", "CUT", "SLEEP_B", "IB_RAMP", "VSSA", 1.0, 0.15, "bias pin cut, second of two stacked")
-res("RF", "D", "DF", R_F, "100 kohm gate filter, kept short for wake-up")
+res("RF", "D", "DF", R_F, "25 kohm gate filter, short for wake-up of eight long units")
 
 # sleep pull-ups on the PMOS gates
 mos("pfet", "MPD", "D", "SLEEP_B", "VDDA", "VDDA", 0.42, 0.15, "pulls the diode gate to VDDA in sleep")
@@ -73,11 +78,11 @@ for k in range(1, 9):
     g = "DF" if k == 1 else "DF8"
     gc = "G2" if k == 1 else "G2X"
     xo, xr, xu = "XO%d" % k, "XR%d" % k, "XU%d" % k
-    mos("pfet", "M1_%d" % k, xo, g, "VDDA", "VDDA", M1_W, M1_L, "mirror unit, Vov 0.33 V, equal in all branches")
+    mos("pfet", "M1_%d" % k, xo, g, "VDDA", "VDDA", M1_W, M1_L, "mirror unit, Vov 0.31 V at tt, L 8 for low 1/f noise")
     mos("pfet", "MSR%d" % k, xr, "EN_B", xo, "VDDA", SW_W, SW_L, "steers to RAMP, behind the cascode")
     mos("pfet", "MSD%d" % k, xu, "RAMP_EN", xo, "VDDA", SW_W, SW_L, "steers to the dump, source never stops")
-    mos("pfet", "M2R%d" % k, "RAMP", gc, xr, xr, M2_W, M2_L, "cascode to RAMP, body on source")
-    mos("pfet", "M2D%d" % k, "VSSA", gc, xu, xu, M2_W, M2_L, "cascode to the dump, body on source")
+    mos("pfet", "M2R%d" % k, "RAMP", gc, xr, xr, M2_W, M2_L, "cascode to RAMP, body on source, W 2 keeps mirror Vds 0.35 V")
+    mos("pfet", "M2D%d" % k, "VSSA", gc, xu, xu, M2_W, M2_L, "cascode to the dump, body on source, equal to the RAMP side")
 
 # reset and integrating capacitor
 mos("nfet", "MR", "RAMP", "RAMP_RST", "VSSA", "VSSA", 3.0, 0.15, "about 320 ohm at ss_cold, 6.4 pF settles in 80 ns")

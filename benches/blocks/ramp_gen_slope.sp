@@ -1,6 +1,6 @@
 ramp_gen slope, swing, linearity, supply and sleep current
 .param vdd=1.8
-.param ib=0.5u
+.param ib=4u
 
 * supply through a real source resistance
 vsup vsup 0 {vdd}

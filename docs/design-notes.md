@@ -156,3 +156,24 @@ at ff_hot are now -0.26 to -0.03 LSB (column_x8, schematic).
 0.4 us to wake, so the first x8 conversion's pre-ramp reaches only 57 to 85 mV instead of 87 to
 112 mV and its reset decision comes 15 to 17 counts into the window instead of 21. Both windows
 still see the same slope within 1%, and DOUT equals its clock-grid prediction; no change was made.
+
+## Ramp source noise
+
+**Ramp noise four times its budget.** The noise bench put one CDS code at 648 uV at tt and 720 uV
+at ff_hot against 300, almost all of it the ramp's. A breakdown gave 420 uV to each of the two
+bench mirror nfets, 159 uV to the ramp's mirror unit and 156 uV to its diode: a 1:1 mirror copies
+its reference's noise current, and the 10 ns gate filter cuts nothing in the ramp's band. A
+filter with a bypass closed at wake was tried and not landed, because it freezes the reference
+noise sampled over the short settling time as a gain error (docs/attempts/noise_cds-1.md). The
+mirror now divides an eightfold reference (IB_RAMP 4 uA into eight diode units), and the units are
+1.2/8 um for 1/f noise: 333 uV at ff_hot (docs/attempts/noise_cds-2.md).
+
+**IB_RAMP pin too low with long units.** With L 8 units and the level shift scaled down in
+proportion, the pin fell from 0.25 to 0.17 V at ss_cold and the x1 slope there fell 2%: L 8
+raises the pfet's |Vth| by about 80 mV at ss_cold, and the pin sits one diode Vsg and the level
+shift below VDDA. The level shift is 3 kohm, the units 1.2 um wide and the cascodes twice as
+wide, which puts the pin back at 0.24 V.
+
+**Slow x8 wake with eight long units.** The x8 reset-ramp slope was 0.51% low at ss_cold after
+wake with a 100 kohm gate resistor, because eight 9.6 um2 gates hang behind it. The resistor is
+25 kohm and the error is 0.105%.
