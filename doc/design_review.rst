@@ -122,4 +122,4 @@ Second review
        level, and column_x8 ends with one nominal-slope conversion through the logic at every
        corner and mismatch sample; it prints no figure if CMP is high when a window opens or
        OVR is set.
-     - column_x8 rows conv_nominal and conv_nominal_mismatch
+     - column_x8 rows reset_nominal, reset_nominal_mismatch, conv_nominal and conv_nominal_mismatch
