@@ -11,8 +11,8 @@ az_loop: phase margin of the two auto-zero loops, each broken where it enters it
 
 Vdda vdda 0 {vdd}
 Vbias vddb 0 {vdd}
-Xbias_a a_ib unused_a vddb 0 bench_bias icmp=1u iramp=4u
-Xbias_b b_ib unused_b vddb 0 bench_bias icmp=1u iramp=4u
+Xbias_a a_ib unused_a vddb 0 bench_bias icmp=1u iramp=8u
+Xbias_b b_ib unused_b vddb 0 bench_bias icmp=1u iramp=8u
 Rload_a unused_a vddb 1meg
 Rload_b unused_b vddb 1meg
 

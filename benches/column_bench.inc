@@ -12,7 +12,7 @@ Rpix vpix_src vdd_pix 5
 Vbias vddb 0 {vdd}
 
 * bias mirrors, with meters on the pins
-Xbias ib_cmp_b ib_ramp_b vddb 0 bench_bias icmp=1u iramp=4u
+Xbias ib_cmp_b ib_ramp_b vddb 0 bench_bias icmp=1u iramp=8u
 Vm_cmp ib_cmp_b ib_cmp 0
 Vm_ramp ib_ramp ib_ramp_b 0
 

@@ -11,7 +11,7 @@ noise: pixel-referred noise of one CDS code, an estimate from .noise
 
 Vdda vdda 0 {vdd}
 Vbias vddb 0 {vdd}
-Xbias ib_cmp ib_ramp vddb 0 bench_bias icmp=1u iramp=4u
+Xbias ib_cmp ib_ramp vddb 0 bench_bias icmp=1u iramp=8u
 
 * awake, x1 mode, ramp source steered to RAMP, reset switch open
 Vx8 x8 0 0

@@ -20,8 +20,8 @@ Rpix vpix_src vdd_pix 5
 Vbias vddb 0 {vdd}
 
 * bias mirrors, one pair a column
-Xbias_a a_ib_cmp a_ib_ramp vddb 0 bench_bias icmp=1u iramp=4u
-Xbias_b b_ib_cmp b_ib_ramp vddb 0 bench_bias icmp=1u iramp=4u
+Xbias_a a_ib_cmp a_ib_ramp vddb 0 bench_bias icmp=1u iramp=8u
+Xbias_b b_ib_cmp b_ib_ramp vddb 0 bench_bias icmp=1u iramp=8u
 
 * clock and logic inputs
 Vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 4.8n 10n)

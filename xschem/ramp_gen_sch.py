@@ -6,11 +6,12 @@ import sys
 OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
 
 # design values
-N_REF = 8                    # reference division, IB_RAMP = N_REF x 0.5 uA
+N_REF = 16                   # reference division, IB_RAMP = N_REF x 0.5 uA
 M1_W, M1_L = 1.2, 8.0        # mirror unit
 M2_W, M2_L = 2.0, 0.3        # cascode
 SW_W, SW_L = 1.0, 0.15       # steering switch
-R_LS = 2                     # level shift, um of 0.35 um poly
+CUT_W = 2.0                  # bias pin cut
+R_LS = 0.5                   # level shift, um of 0.35 um poly
 R_F = 25                     # gate filter, um
 CI_W, CI_L, CI_MF = 27.1, 27.1, 4
 
@@ -50,15 +51,15 @@ mos("nfet", "MIE4", "EN_NM", "RAMP_EN", "VSSA", "VSSA", 0.42, 0.3, "stacked, two
 # reference: diode, replica switch, cascode, level shift, bias pin cut
 for k in range(1, N_REF + 1):
     mos("pfet", "MD1_%d" % k, "XD", "D", "VDDA", "VDDA", M1_W, M1_L,
-        "diode unit %d of %d: divides IB_RAMP and its noise by %d" % (k, N_REF, N_REF))
+        "diode unit %d of %d: divides IB_RAMP and its noise by %d, equal to the mirror unit" % (k, N_REF, N_REF))
 mos("pfet", "MDS", "XDR", "SLEEP", "XD", "VDDA", N_REF * SW_W, SW_L,
     "replica of the branch switch drop at %dx the current, off in sleep" % N_REF)
 mos("pfet", "MD2", "D", "G2", "XDR", "XDR", N_REF * M2_W, M2_L,
     "cascode replica at %dx the current, body on source, wide for low Vgs" % N_REF)
-res("RLS", "D", "G2", R_LS, "3 kohm level shift, small so the IB_RAMP pin stays at 0.24 V at ss_cold")
-mos("nfet", "MC1", "G2", "SLEEP_B", "CUT", "VSSA", 1.0, 0.15, "bias pin cut, first of two stacked")
-mos("nfet", "MC2", "CUT", "SLEEP_B", "IB_RAMP", "VSSA", 1.0, 0.15, "bias pin cut, second of two stacked")
-res("RF", "D", "DF", R_F, "25 kohm gate filter, short for wake-up of eight long units")
+res("RLS", "D", "G2", R_LS, "1.7 kohm level shift, 13 mV at 8 uA, small so the IB_RAMP pin stays at 0.22 V at ss_cold")
+mos("nfet", "MC1", "G2", "SLEEP_B", "CUT", "VSSA", CUT_W, 0.15, "bias pin cut, first of two stacked, W 2 for a small drop at 8 uA")
+mos("nfet", "MC2", "CUT", "SLEEP_B", "IB_RAMP", "VSSA", CUT_W, 0.15, "bias pin cut, second of two stacked, W 2 for a small drop at 8 uA")
+res("RF", "D", "DF", R_F, "25 kohm gate filter, kept: about 12 ns on the eight x8 gates, settled long before the ramp")
 
 # sleep pull-ups on the PMOS gates
 mos("pfet", "MPD", "D", "SLEEP_B", "VDDA", "VDDA", 0.42, 0.15, "pulls the diode gate to VDDA in sleep")

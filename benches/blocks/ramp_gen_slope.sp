@@ -1,16 +1,17 @@
 ramp_gen slope, swing, linearity, supply and sleep current
 .param vdd=1.8
-.param ib=4u
+.param ib=8u
 
 * supply through a real source resistance
 vsup vsup 0 {vdd}
 rsup vsup vdda 10
 
-* bench bias: nfet mirror sinking IB_RAMP, fed from its own supply so its current is not counted
+* bench bias: nfet mirror sinking IB_RAMP, fed from its own supply so its current is not counted;
+* W 16 L 4 at 8 uA, as the column benches
 vbench vbench 0 {vdd}
 iref vbench nref {ib}
-xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnmir nmir nref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnmir nmir nref 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vpin ib_ramp nmir 0
 
 * controls: sleep to 2 us; wake with reset, pre-ramp 2.12, hold 2.28, reset 2.36, x1 ramp 2.44 to 16.5 us;
@@ -37,11 +38,11 @@ xcl ramp 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 vdc vdc 0 {vdd}
 vhi hi 0 {vdd}
 iref1 vbench nref1 {ib}
-xnref1 nref1 nref1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnmir1 ib1 nref1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnref1 nref1 nref1 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnmir1 ib1 nref1 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 iref8 vbench nref8 {ib}
-xnref8 nref8 nref8 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnmir8 ib8 nref8 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnref8 nref8 nref8 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnmir8 ib8 nref8 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 vr vr 0 0.4
 vam1 r1 vr 0
 vam8 r8 vr 0

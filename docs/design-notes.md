@@ -165,8 +165,10 @@ bench mirror nfets, 159 uV to the ramp's mirror unit and 156 uV to its diode: a 
 its reference's noise current, and the 10 ns gate filter cuts nothing in the ramp's band. A
 filter with a bypass closed at wake was tried and not landed, because it freezes the reference
 noise sampled over the short settling time as a gain error (docs/attempts/noise_cds-1.md). The
-mirror now divides an eightfold reference (IB_RAMP 4 uA into eight diode units), and the units are
-1.2/8 um for 1/f noise: 333 uV at ff_hot (docs/attempts/noise_cds-2.md).
+mirror first divided an eightfold reference (IB_RAMP 4 uA into eight diode units), with units of
+1.2/8 um for 1/f noise: 333 uV at ff_hot (docs/attempts/noise_cds-2.md). Most of what was left was
+still the reference's noise, so the mirror now divides a sixteenfold reference (IB_RAMP 8 uA into
+sixteen units): 276 uV at ff_hot in the noise bench (docs/attempts/noise_cds-3.md).
 
 **IB_RAMP pin too low with long units.** With L 8 units and the level shift scaled down in
 proportion, the pin fell from 0.25 to 0.17 V at ss_cold and the x1 slope there fell 2%: L 8
