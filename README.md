@@ -25,7 +25,7 @@ regular-threshold sleep devices cut every leakage path (dual-threshold transisto
 
 ## Results
 
-From the whole sign-off run of commit d06728e (`signoff run signoff/column.toml` in CI, on a
+From the whole sign-off run of commit 05d82dc (`signoff run signoff/column.toml` in CI, on a
 clean clone). Every figure is from the schematic: no layout is drawn yet, so rows that the
 specification states on the extracted comparator are judged on its schematic for now. Noise is an
 estimate from .noise.
@@ -34,23 +34,23 @@ estimate from .noise.
 |---|---|---|---|---|
 | conv_x8_tt: CDS code error, x8 ramp, five levels | 1 LSB | 0 LSB | tt | met |
 | conv_x8: the same at every corner | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | met |
-| conv_x8_mismatch: the same, 8 mismatch samples | 1 LSB | 1 LSB | tt sample 5 | met |
+| conv_x8_mismatch: the same, 8 mismatch samples | 1 LSB | 1 LSB | tt sample 6 | met |
 | az_stability: auto-zero loop phase margin | at least 45 deg | 88.6 deg | ss_cold | met |
-| noise_cds: noise of one CDS code, pixel-referred | 300 uV | 333.1 uV | ff_hot | open (signoff/pending) |
-| noise_cds_stretch | 200 uV (stretch) | 333.1 uV | ff_hot | missed, stretch |
-| delay_variation: comparator delay spread, nominal slope | 10 ns | 0.82 ns | ss_cold | met |
+| noise_cds: noise of one CDS code, pixel-referred | 300 uV | 275.9 uV | ff_hot | met |
+| noise_cds_stretch | 200 uV (stretch) | 275.9 uV | ff_hot | missed, stretch |
+| delay_variation: comparator delay spread, nominal slope | 10 ns | 0.79 ns | ss_cold | met |
 | inl: INL on the model | 1 LSB | - | - | open: no model yet |
 | model_agreement | 1 LSB | - | - | open: no model yet |
-| offset_sigma_stretch: residual offset, 20 samples | 1 mV (stretch) | 0.46 mV | tt | met, stretch |
-| sleep_current: comparator and ramp source | 40 nA | 9.2 nA | ff_hot | met |
+| offset_sigma_stretch: residual offset, 20 samples | 1 mV (stretch) | 0.32 mV | tt | met, stretch |
+| sleep_current: comparator and ramp source | 40 nA | 12.4 nA | ff_hot | met |
 | counter_leakage: reported beside it, clock stopped | - | 11.1 nA | ff_hot | reported |
 | wakeup: to the first valid decision | 1000 ns | 792 ns | ss_cold | met |
-| column_power: comparator, ramp source and counter | 90 uW | 60.7 uW | tt | met |
+| column_power: comparator, ramp source and counter | 90 uW | 67.9 uW | tt | met |
 | logic_bench, logic_reset, flow rows | - | - | - | open: not built yet |
 | reset_nominal (project row): reset decision at nominal slope | 8 to 56 counts | 25 counts | ff_hot | met |
 | reset_nominal_mismatch (project row) | 8 to 56 counts | 26 counts | tt sample 1 | met |
-| conv_nominal (project row): nominal-slope CDS code error | 1 LSB | 1 LSB | ss_cold | met |
-| conv_nominal_mismatch (project row) | 1 LSB | 1 LSB | tt sample 3 | met |
+| conv_nominal (project row): nominal-slope CDS code error | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | met |
+| conv_nominal_mismatch (project row) | 1 LSB | 1 LSB | tt sample 4 | met |
 
 The planted fault (tests/faults/cramp_unit_on_pix.patch) is caught by conv_x8_tt. The
 verdict of that run is SIGNOFF OPEN: everything that fails is on signoff/pending.

@@ -17,7 +17,7 @@ since ngspice has no periodic noise analysis.
 | VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
 | VDDD, VSSD | supply | logic supply, same range |
 | IB_CMP | bias in | 1 uA pushed into the comparator's bias diode |
-| IB_RAMP | bias in | 4 uA pulled out of the ramp source's diode; the mirror divides it by eight |
+| IB_RAMP | bias in | 8 uA pulled out of the ramp source's diode; the mirror divides it by sixteen |
 | PIX | analog in | column line from the pixel's source follower; reset level 1.2 to 1.8 V, signal up to 0.8 V below it |
 | RAMP | analog out | the column's ramp (for test) |
 | CLK | in | 100 MHz free-running clock |
@@ -50,32 +50,33 @@ The first decision after wake-up falls about 65 counts after START.
 | parameter | condition | value | limit |
 |---|---|---|---|
 | CDS code error, x8 ramp, five steps | tt / ss_cold / ff_hot | 0 / 0 / 0 LSB | 1 LSB |
-| real-valued code error, x8 ramp | every corner | -0.93 to +0.63 LSB | - |
+| real-valued code error, x8 ramp | every corner | -0.90 to +0.69 LSB | - |
 | CDS code error, x8 ramp | 8 mismatch samples, tt | at most 1 LSB | 1 LSB |
 | CDS code error, nominal slope | every corner / 8 samples | at most 1 LSB | - |
-| reset decision into its window, nominal slope | every corner and sample | 25 to 28 counts | 8 to 56 |
+| reset decision into its window, nominal slope | every corner and sample | 25 to 27 counts | 8 to 56 |
 | ramp slope, nominal / x8 | tt | 79.5 / 636 mV/us | - |
-| ramp slope, nominal / x8 | ss_cold / ff_hot | 69.2 / 91.1 mV/us, 554 / 727 mV/us | windows sized for 15% low |
-| comparator delay spread, pixel 0.3 to 1.8 V | worst corner (ss_cold) | 0.82 ns | 10 ns |
-| comparator delay at nominal slope | every corner | 104 to 105 ns | - |
+| ramp slope, nominal / x8 | ss_cold / ff_hot | 69.3 / 91.2 mV/us, 554 / 728 mV/us | windows sized for 15% low |
+| comparator delay spread, pixel 0.3 to 1.8 V | worst corner (ss_cold) | 0.79 ns | 10 ns |
+| comparator delay at nominal slope | every corner | 103 to 105 ns | - |
 | auto-zero loop phase margin | worst corner (ss_cold) | 88.6 degrees | 45 |
-| CDS code noise, pixel-referred | tt / ss_cold / ff_hot | 293 / 258 / 333 uV | 300 uV |
+| CDS code noise, pixel-referred | tt / ss_cold / ff_hot | 237 / 206 / 276 uV | 300 uV |
 | of which the comparator, two decisions | ff_hot | 160 uV | - |
-| of which the ramp source, with its resets | ff_hot | 292 uV | - |
+| of which the ramp source, with its resets | ff_hot | 225 uV | - |
 | bench pixel's own noise, printed apart | ff_hot | 37 uV | - |
-| residual offset after auto-zero, sigma | 20 samples, tt | 0.46 mV | 1 mV (stretch) |
-| sleep current, comparator and ramp | ff_hot | 9.2 nA | 40 nA |
-| current into IB_CMP / out of IB_RAMP in sleep | ff_hot | 0.015 / 0.004 nA | counted in the above |
+| residual offset after auto-zero, sigma | 20 samples, tt | 0.32 mV | 1 mV (stretch) |
+| sleep current, comparator and ramp | ff_hot | 12.4 nA | 40 nA |
+| current into IB_CMP / out of IB_RAMP in sleep | ff_hot | 0.015 / 0.010 nA | counted in the above |
 | counter leakage in sleep, clock stopped | ff_hot | 11.1 nA | reported |
 | wake-up to the first valid decision | ss_cold | 792 ns | 1000 ns |
-| column power while counting, x8 ramp | tt | 60.7 uW | 90 uW |
-| of which analog, counter with its clock pins, IB_CMP | tt | 32.1 / 26.8 / 1.8 uW | - |
+| column power while counting, x8 ramp | tt | 67.9 uW | 90 uW |
+| of which analog, counter with its clock pins, IB_CMP | tt | 39.3 / 26.8 / 1.8 uW | - |
 | conversion control power (one per array) | tt | 35.5 uW | printed apart |
 
-The noise misses its limit at ff_hot. Most of the ramp's share is the bias reference's noise,
-which the ramp mirror passes at its eight-to-one ratio: with a noiseless reference the code would
-be about 211 uV at ff_hot (docs/attempts/noise_cds-2.md, a separate run). The IB_RAMP reference
-must therefore be at least as quiet as the bench's nfet mirror (W 8, L 4 at 4 uA).
+The noise meets its limit at every corner, with 24 uV to spare at ff_hot; the stretch limit of
+200 uV is missed, and the comparator's two decisions alone give 160 uV there. The ramp's share
+includes the bias reference's noise, which the ramp mirror passes divided by sixteen
+(docs/attempts/noise_cds-3.md), so the IB_RAMP reference must be at least as quiet as the
+bench's nfet mirror (W 16, L 4 at 8 uA).
 
 ## Curves
 

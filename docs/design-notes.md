@@ -174,7 +174,16 @@ sixteen units): 276 uV at ff_hot in the noise bench (docs/attempts/noise_cds-3.m
 proportion, the pin fell from 0.25 to 0.17 V at ss_cold and the x1 slope there fell 2%: L 8
 raises the pfet's |Vth| by about 80 mV at ss_cold, and the pin sits one diode Vsg and the level
 shift below VDDA. The level shift is 3 kohm, the units 1.2 um wide and the cascodes twice as
-wide, which puts the pin back at 0.24 V.
+wide, which puts the pin back at 0.24 V. With sixteen units at 8 uA the level shift is 1.7 kohm and
+the two pin cuts 2 um wide; the ramp_gen_slope block bench, with its own nfet mirror, puts the
+pin at 0.22 V at ss_cold, as it does for the eight-unit source in the same bench. There the
+bench's W 16, L 4 mirror gives 2% less current than at 0.5 V (a dc sweep of the pair at ss_cold),
+well inside the 15% that the windows are sized for.
+
+**Ramp nonlinearity up with long units (open).** The ramp_gen_slope block bench gives an x1
+endpoint-line deviation of 0.37 LSB at ff_hot for both the eight- and the sixteen-unit source,
+against the 0.11 LSB recorded above with the short units. The cause has not been traced;
+INL is judged on the model, which is not built yet, so this stands until then.
 
 **Slow x8 wake with eight long units.** The x8 reset-ramp slope was 0.51% low at ss_cold after
 wake with a 100 kohm gate resistor, because eight 9.6 um2 gates hang behind it. The resistor is
