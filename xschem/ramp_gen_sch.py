@@ -59,7 +59,7 @@ mos("pfet", "MD2", "D", "G2", "XDR", "XDR", N_REF * M2_W, M2_L,
 res("RLS", "D", "G2", R_LS, "1.7 kohm level shift, 13 mV at 8 uA, small so the IB_RAMP pin stays at 0.22 V at ss_cold")
 mos("nfet", "MC1", "G2", "SLEEP_B", "CUT", "VSSA", CUT_W, 0.15, "bias pin cut, first of two stacked, W 2 for a small drop at 8 uA")
 mos("nfet", "MC2", "CUT", "SLEEP_B", "IB_RAMP", "VSSA", CUT_W, 0.15, "bias pin cut, second of two stacked, W 2 for a small drop at 8 uA")
-res("RF", "D", "DF", R_F, "25 kohm gate filter, kept: about 12 ns on the eight x8 gates, settled long before the ramp")
+res("RF", "D", "DF", R_F, "25 kohm gate filter, short for wake-up of the eight long output units")
 
 # sleep pull-ups on the PMOS gates
 mos("pfet", "MPD", "D", "SLEEP_B", "VDDA", "VDDA", 0.42, 0.15, "pulls the diode gate to VDDA in sleep")
