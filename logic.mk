@@ -1,6 +1,7 @@
 # Column logic: the .vvp that d_cosim runs, its benches, and the synthesised counter and control
 LOGIC_RTL := rtl/clock_gate.sv rtl/column_counter.sv rtl/conv_ctrl.sv rtl/column_logic.sv
 IVERILOG_FLAGS := -g2012 -Wall
+TB_FLAGS := -I tb
 SKY130_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_SPICE := $(SKY130_HD)/spice/sky130_fd_sc_hd.spice
 
@@ -14,13 +15,13 @@ build/logic/column_logic.vvp: $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	iverilog $(IVERILOG_FLAGS) -s column_logic -o $@ $(LOGIC_RTL)
 
-build/logic/column_logic_tb.vvp: $(LOGIC_RTL) tb/column_logic_tb.sv
+build/logic/column_logic_tb.vvp: $(LOGIC_RTL) tb/column_logic_tb.sv tb/check.svh
 	@mkdir -p $(@D)
-	iverilog $(IVERILOG_FLAGS) -s column_logic_tb -o $@ $^
+	iverilog $(IVERILOG_FLAGS) $(TB_FLAGS) -s column_logic_tb -o $@ $(LOGIC_RTL) tb/column_logic_tb.sv
 
-build/logic/column_counter_tb.vvp: rtl/clock_gate.sv rtl/column_counter.sv tb/column_counter_tb.sv
+build/logic/column_counter_tb.vvp: rtl/clock_gate.sv rtl/column_counter.sv tb/column_counter_tb.sv tb/check.svh
 	@mkdir -p $(@D)
-	iverilog $(IVERILOG_FLAGS) -s column_counter_tb -o $@ $^
+	iverilog $(IVERILOG_FLAGS) $(TB_FLAGS) -s column_counter_tb -o $@ rtl/clock_gate.sv rtl/column_counter.sv tb/column_counter_tb.sv
 
 logic-test: build/logic/column_counter_tb.vvp build/logic/column_logic_tb.vvp
 	vvp -n build/logic/column_counter_tb.vvp | tee build/logic/column_counter_tb.log

@@ -36,12 +36,13 @@ def decisions(table, vdd):
         windows = releases[(releases > hold) & (releases < end)][:2]
         if not len(windows):
             raise waveform.WaveformError(f"auto-zero at {hold:g} s: no window follows")
-        for number, start in enumerate(windows):
+        passes = waveform.crossings(time, difference, level, "rise")
+        for start in windows:
             later = releases[releases > start]
             stop = min(later[0] if len(later) else end, end)
             if waveform.value_at(time, cmp, start) > half:
                 raise waveform.WaveformError(f"window at {start:g} s: CMP is high when it opens")
-            crossing = waveform.first_after(waveform.crossings(time, difference, level, "rise"), start, stop)
+            crossing = waveform.first_after(passes, start, stop)
             decision = waveform.first_after(rises, start, stop)
             if crossing is None or decision is None:
                 raise waveform.WaveformError(f"window at {start:g} s: no crossing or no decision")

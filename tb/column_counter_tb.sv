@@ -10,13 +10,7 @@ module column_counter_tb;
                       .Q(q), .STOPPED(stopped));
   always #5 clk = ~clk;
 
-  int failures = 0;
-  task automatic check(input bit ok, input string what);
-    if (!ok) begin
-      failures++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // reference: counts at every edge while EN is high (CMP held low, no stop)
   int ref_count;

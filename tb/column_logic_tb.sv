@@ -15,13 +15,7 @@ module column_logic_tb;
 
   always #5 clk = ~clk;
 
-  int failures = 0;
-  task automatic check(input bit ok, input string what);
-    if (!ok) begin
-      failures++;
-      $display("FAIL %0t: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // clock count since the start of the conversion
   int cycle;
