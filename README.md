@@ -25,7 +25,7 @@ regular-threshold sleep devices cut every leakage path (dual-threshold transisto
 
 ## Results
 
-From the whole sign-off run of commit 05d82dc (`signoff run signoff/column.toml` in CI, on a
+From the whole sign-off run of commit 541afe8 (`signoff run signoff/column.toml` in CI, on a
 clean clone). Every figure is from the schematic: no layout is drawn yet, so rows that the
 specification states on the extracted comparator are judged on its schematic for now. Noise is an
 estimate from .noise.
@@ -36,8 +36,8 @@ estimate from .noise.
 | conv_x8: the same at every corner | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | met |
 | conv_x8_mismatch: the same, 8 mismatch samples | 1 LSB | 1 LSB | tt sample 6 | met |
 | az_stability: auto-zero loop phase margin | at least 45 deg | 88.6 deg | ss_cold | met |
-| noise_cds: noise of one CDS code, pixel-referred | 300 uV | 275.9 uV | ff_hot | met |
-| noise_cds_stretch | 200 uV (stretch) | 275.9 uV | ff_hot | missed, stretch |
+| noise_cds: noise of one CDS code, pixel-referred | 300 uV | 276.8 uV | ff_hot | met |
+| noise_cds_stretch | 200 uV (stretch) | 276.8 uV | ff_hot | missed, stretch |
 | delay_variation: comparator delay spread, nominal slope | 10 ns | 0.79 ns | ss_cold | met |
 | inl: INL on the model | 1 LSB | - | - | open: no model yet |
 | model_agreement | 1 LSB | - | - | open: no model yet |

@@ -59,9 +59,9 @@ The first decision after wake-up falls about 65 counts after START.
 | comparator delay spread, pixel 0.3 to 1.8 V | worst corner (ss_cold) | 0.79 ns | 10 ns |
 | comparator delay at nominal slope | every corner | 103 to 105 ns | - |
 | auto-zero loop phase margin | worst corner (ss_cold) | 88.6 degrees | 45 |
-| CDS code noise, pixel-referred | tt / ss_cold / ff_hot | 237 / 206 / 276 uV | 300 uV |
+| CDS code noise, pixel-referred | tt / ss_cold / ff_hot | 238 / 207 / 277 uV | 300 uV |
 | of which the comparator, two decisions | ff_hot | 160 uV | - |
-| of which the ramp source, with its resets | ff_hot | 225 uV | - |
+| of which the ramp source, with its resets | ff_hot | 226 uV | - |
 | bench pixel's own noise, printed apart | ff_hot | 37 uV | - |
 | residual offset after auto-zero, sigma | 20 samples, tt | 0.32 mV | 1 mV (stretch) |
 | sleep current, comparator and ramp | ff_hot | 12.4 nA | 40 nA |
@@ -72,7 +72,7 @@ The first decision after wake-up falls about 65 counts after START.
 | of which analog, counter with its clock pins, IB_CMP | tt | 39.3 / 26.8 / 1.8 uW | - |
 | conversion control power (one per array) | tt | 35.5 uW | printed apart |
 
-The noise meets its limit at every corner, with 24 uV to spare at ff_hot; the stretch limit of
+The noise meets its limit at every corner, with 23 uV to spare at ff_hot; the stretch limit of
 200 uV is missed, and the comparator's two decisions alone give 160 uV there. The ramp's share
 includes the bias reference's noise, which the ramp mirror passes divided by sixteen
 (docs/attempts/noise_cds-3.md), so the IB_RAMP reference must be at least as quiet as the

@@ -168,7 +168,12 @@ noise sampled over the short settling time as a gain error (docs/attempts/noise_
 mirror first divided an eightfold reference (IB_RAMP 4 uA into eight diode units), with units of
 1.2/8 um for 1/f noise: 333 uV at ff_hot (docs/attempts/noise_cds-2.md). Most of what was left was
 still the reference's noise, so the mirror now divides a sixteenfold reference (IB_RAMP 8 uA into
-sixteen units): 276 uV at ff_hot in the noise bench (docs/attempts/noise_cds-3.md).
+sixteen units): 277 uV at ff_hot in the noise bench (docs/attempts/noise_cds-3.md).
+
+**Noise integration times out of date.** The noise bench's post step integrated the reset ramp
+over 21 counts, while column_x8's nominal conversions decide 25 to 27 counts into the reset
+window: the 21 came from an earlier design and was never brought along. The times now use 27
+counts (the most seen at any corner or sample), which adds about 1 uV at ff_hot.
 
 **IB_RAMP pin too low with long units.** With L 8 units and the level shift scaled down in
 proportion, the pin fell from 0.25 to 0.17 V at ss_cold and the x1 slope there fell 2%: L 8

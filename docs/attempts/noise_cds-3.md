@@ -32,5 +32,9 @@ The ramp source draws 15.2 uW in x1 and 21.4 uW in x8 at tt in the ramp_gen_slop
 source (9.2 nA before), against 40.
 
 ## Figure
-Best figure: 275.9 uV at ff_hot (schematic, .noise estimate), against 300: the row is met. The
+The bench's integration times were then brought to the reset decision that column_x8's nominal
+conversions now show (27 counts, not the 21 of an earlier design), which lengthens both ramps by
+60 ns: 238.1, 206.9 and 276.8 uV at tt, ss_cold and ff_hot in the same sim runs.
+
+Best figure: 276.8 uV at ff_hot (schematic, .noise estimate), against 300: the row is met. The
 stretch row (200 uV) is still missed; the comparator's two decisions alone give 160 uV there.
