@@ -29,6 +29,8 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 -include logic.mk
+-include layout.mk
+-include crossings.mk
 
 # the column at the typical corner: CDS codes of the eightfold run
 sim: all venv
