@@ -35,8 +35,9 @@ module conv_ctrl (
     HOLD_B  = 4'd4,   // G1 switch open two counts later
     RAMPRST = 4'd5,   // ramp back to VSSA, counter cleared
     RCONV   = 4'd6,   // reset window, counting down
-    TX_ON   = 4'd7,   // transfer pulse
-    TX_OFF  = 4'd8,   // ramp held in reset before the signal window
+    TX_ON   = 4'd7,   // transfer pulse, ramp held where it stopped
+    TX_OFF  = 4'd8,   // pixel settles
+    SIGRST  = 4'd10,  // ramp back to VSSA, as in RAMPRST
     SCONV   = 4'd9    // signal window, counting up
   } phase_t;
 
@@ -54,7 +55,8 @@ module conv_ctrl (
       RAMPRST: last_count = 11'd7;
       RCONV:   last_count = 11'd63;
       TX_ON:   last_count = 11'd9;
-      TX_OFF:  last_count = 11'd19;
+      TX_OFF:  last_count = 11'd11;
+      SIGRST:  last_count = 11'd7;
       SCONV:   last_count = X8_OUT ? 11'd199 : 11'd1247;
       default: last_count = 11'd0;
     endcase
@@ -93,7 +95,8 @@ module conv_ctrl (
       RAMPRST: phase_next = RCONV;
       RCONV:   phase_next = TX_ON;
       TX_ON:   phase_next = TX_OFF;
-      TX_OFF:  phase_next = SCONV;
+      TX_OFF:  phase_next = SIGRST;
+      SIGRST:  phase_next = SCONV;
       default: phase_next = IDLE;
     endcase
 
@@ -131,9 +134,12 @@ module conv_ctrl (
       AZ1      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP
                               || phase_next == HOLD_A);
       AZ2      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);
-      RAMP_EN  <= !asleep && phase_next != HOLD_A && phase_next != HOLD_B;
+      // Both ramps start alike: the source is steered off while the ramp holds, then runs into the
+      // closed reset switch for exactly 8 counts, so its start-up transient cancels in the CDS code.
+      RAMP_EN  <= !asleep && phase_next != HOLD_A && phase_next != HOLD_B
+                  && phase_next != TX_ON && phase_next != TX_OFF;
       RAMP_RST <= phase_next == IDLE || phase_next == WAKE || phase_next == RAMPRST
-                  || phase_next == TX_ON || phase_next == TX_OFF;
+                  || phase_next == SIGRST;
       TX       <= phase_next == TX_ON;
       EN       <= phase_next == RCONV || phase_next == SCONV;
       DIR      <= phase_next != RAMPRST && phase_next != RCONV;

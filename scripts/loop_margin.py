@@ -44,6 +44,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("table")
     parser.add_argument("--loops", nargs="+", required=True, help="loop names; columns re_NAME and im_NAME")
+    parser.add_argument("--inner", nargs=3, action="append", default=[], metavar=("NAME", "FREE", "HELD"),
+                        help="an inner loop NAME from the outer loop FREE and the same loop with NAME's node held, HELD")
     args = parser.parse_args(argv)
     try:
         table = waveform.read_table(args.table)
@@ -54,6 +56,13 @@ def main(argv=None):
             gain = waveform.column(table, f"re_{name}") + 1j * waveform.column(table, f"im_{name}")
             margins[name] = phase_margin(frequency, gain)
             peaks[name] = float(np.abs(gain).max())
+        inner = {}
+        for name, free, held in args.inner:
+            free_gain = waveform.column(table, f"re_{free}")[0] + 1j * waveform.column(table, f"im_{free}")[0]
+            held_gain = waveform.column(table, f"re_{held}")[0] + 1j * waveform.column(table, f"im_{held}")[0]
+            if free_gain == 0:
+                raise waveform.WaveformError(f"loop {free} has no gain at the lowest frequency")
+            inner[name] = float(np.real(held_gain / free_gain)) - 1
         if all(margin is None for margin in margins.values()):
             raise waveform.WaveformError("no loop's gain reaches 1, so there is no margin to judge")
     except waveform.WaveformError as error:
@@ -66,6 +75,8 @@ def main(argv=None):
             continue
         print(f"pm_{name}_deg = {found[0]:.2f}")
         print(f"unity_{name}_mhz = {found[1] * 1e-6:.4f}")
+    for name, gain in inner.items():
+        print(f"inner_gain_{name} = {gain:.4f}")
     print(f"phase_margin_deg = {min(found[0] for found in margins.values() if found):.2f}")
     return 0
 

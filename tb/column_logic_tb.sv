@@ -59,7 +59,7 @@ module column_logic_tb;
   // edge log of the outputs in counts after START is taken
   int t0;
   int t_sleep_fall, t_rst_fall[$], t_rst_rise[$], t_en_rise[$], t_en_fall[$], t_az2_fall, t_az1_fall;
-  int t_ramp_en_fall, t_ramp_en_rise, t_tx_rise, t_tx_fall, t_done_rise;
+  int t_ramp_en_fall[$], t_ramp_en_rise[$], t_tx_rise, t_tx_fall, t_done_rise;
   always @(negedge sleep) if (t_sleep_fall < 0) t_sleep_fall = cycle - t0;
   always @(negedge ramp_rst) t_rst_fall.push_back(cycle - t0);
   always @(posedge ramp_rst) t_rst_rise.push_back(cycle - t0);
@@ -67,8 +67,8 @@ module column_logic_tb;
   always @(negedge dut.ctrl.EN) t_en_fall.push_back(cycle - t0);
   always @(negedge az2) if (t_az2_fall < 0) t_az2_fall = cycle - t0;
   always @(negedge az1) if (t_az1_fall < 0) t_az1_fall = cycle - t0;
-  always @(negedge ramp_en) if (t_ramp_en_fall < 0) t_ramp_en_fall = cycle - t0;
-  always @(posedge ramp_en) if (t_ramp_en_rise < 0 && cycle - t0 > 2) t_ramp_en_rise = cycle - t0;
+  always @(negedge ramp_en) t_ramp_en_fall.push_back(cycle - t0);
+  always @(posedge ramp_en) if (cycle - t0 > 2) t_ramp_en_rise.push_back(cycle - t0);
   always @(posedge tx) if (t_tx_rise < 0) t_tx_rise = cycle - t0;
   always @(negedge tx) if (t_tx_fall < 0) t_tx_fall = cycle - t0;
   always @(posedge done) if (t_done_rise < 0) t_done_rise = cycle - t0;
@@ -80,7 +80,7 @@ module column_logic_tb;
     sig_cross = n_sig;
     window_index = 0;
     t_rst_fall.delete(); t_rst_rise.delete(); t_en_rise.delete(); t_en_fall.delete();
-    t_sleep_fall = -1; t_az2_fall = -1; t_az1_fall = -1; t_ramp_en_fall = -1; t_ramp_en_rise = -1;
+    t_sleep_fall = -1; t_az2_fall = -1; t_az1_fall = -1; t_ramp_en_fall.delete(); t_ramp_en_rise.delete();
     t_tx_rise = -1; t_tx_fall = -1; t_done_rise = -1;
     @(negedge clk);
     x8 = mode_x8;
@@ -103,17 +103,23 @@ module column_logic_tb;
     // wake 12 from count 1: ramp reset released at 13, hold at 29, AZ2 at 29, AZ1 at 31
     check(t_rst_fall.size() == 3, "three RAMP_RST releases");
     check(t_rst_fall[0] == 13, $sformatf("PRE-RAMP at %0d, want 13", t_rst_fall[0]));
-    check(t_ramp_en_fall == 29, $sformatf("HOLD at %0d, want 29", t_ramp_en_fall));
+    // a third fall comes at DONE when the column goes back to sleep
+    check(t_ramp_en_fall.size() == (from_sleep ? 3 : 2) && t_ramp_en_rise.size() == 2,
+          $sformatf("two ramp holds, %0d falls and %0d rises", t_ramp_en_fall.size(), t_ramp_en_rise.size()));
+    check(t_ramp_en_fall[0] == 29, $sformatf("HOLD at %0d, want 29", t_ramp_en_fall[0]));
     check(t_az2_fall == 29, $sformatf("AZ2 falls at %0d, want 29", t_az2_fall));
     check(t_az1_fall == 31, $sformatf("AZ1 falls at %0d, want 31", t_az1_fall));
-    check(t_ramp_en_rise == 37 && t_rst_rise[0] == 37,
-          $sformatf("RESET-RAMP at %0d/%0d, want 37", t_ramp_en_rise, t_rst_rise[0]));
+    check(t_ramp_en_rise[0] == 37 && t_rst_rise[0] == 37,
+          $sformatf("RESET-RAMP at %0d/%0d, want 37", t_ramp_en_rise[0], t_rst_rise[0]));
     check(t_rst_fall[1] == 45 && t_en_rise[0] == 45,
           $sformatf("reset window opens at %0d/%0d, want 45", t_rst_fall[1], t_en_rise[0]));
     check(t_en_fall[0] - t_en_rise[0] == 64,
           $sformatf("reset window %0d counts, want 64", t_en_fall[0] - t_en_rise[0]));
-    check(t_rst_rise[1] == 109 && t_tx_rise == 109 && t_tx_fall == 119,
-          $sformatf("TX %0d..%0d, RAMP_RST at %0d", t_tx_rise, t_tx_fall, t_rst_rise[1]));
+    // the signal ramp's reset matches the reset ramp's: 8 counts with the source on
+    check(t_tx_rise == 109 && t_tx_fall == 119 && t_ramp_en_fall[1] == 109,
+          $sformatf("TX %0d..%0d, ramp held at %0d, want 109..119", t_tx_rise, t_tx_fall, t_ramp_en_fall[1]));
+    check(t_rst_rise[1] == 131 && t_ramp_en_rise[1] == 131,
+          $sformatf("SIGNAL-RESET at %0d/%0d, want 131", t_rst_rise[1], t_ramp_en_rise[1]));
     check(t_rst_fall[2] == 139 && t_en_rise[1] == 139,
           $sformatf("signal window opens at %0d/%0d, want 139", t_rst_fall[2], t_en_rise[1]));
     check(t_en_fall[1] - t_en_rise[1] == sig_len,

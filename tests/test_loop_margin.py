@@ -64,3 +64,17 @@ def test_positive_feedback_and_no_crossing_fail(tmp_path):
     assert loop_margin.main([write(tmp_path / "w.txt", {"a": loop(0.5, [1e5]) * (1 + 2j * np.pi * FREQUENCY / 1e4)}), "--loops", "a"]) == 2
     assert loop_margin.main([str(tmp_path / "none.txt"), "--loops", "a"]) == 2
     assert loop_margin.main([write(tmp_path / "v.txt", {"a": loop(100, [1e5])}), "--loops", "b"]) == 2
+
+
+@pytest.mark.parametrize("inner", [2.0, -0.6])
+def test_inner_loop_gain_and_its_sign(tmp_path, capsys, inner):
+    # an outer loop of 60 whose own node closes an inner loop of gain T: L(free) = 60 / (1 + T)
+    loops = {"g2": loop(60 / (1 + inner), [1e5]), "g2_held": loop(60, [1e5])}
+    path = write(tmp_path / "t.txt", loops)
+    assert loop_margin.main([path, "--loops", "g2", "--inner", "vddv", "g2", "g2_held"]) == 0
+    assert figures(capsys)["inner_gain_vddv"] == pytest.approx(inner, abs=1e-3)
+
+
+def test_inner_loop_with_a_missing_column_fails(tmp_path):
+    path = write(tmp_path / "t.txt", {"g2": loop(60, [1e5])})
+    assert loop_margin.main([path, "--loops", "g2", "--inner", "vddv", "g2", "g2_held"]) == 2

@@ -51,61 +51,62 @@ C {devices/lab_pin.sym} 300 -170 0 0 {name=l14 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=Cm4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l15 lab=G2}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l16 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=Mtg1n
-L=0.5
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=Mtg1n
+L=0.15
+W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l17 lab=D1}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l18 lab=AZ1}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l19 lab=G1}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l20 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=Mtg1p
-L=0.5
-W=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=Mtg1p
+L=0.15
+W=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l21 lab=D1}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l22 lab=AZ1_B}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l23 lab=G1}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l24 lab=VDDA}
-T {G1 to D1, opens last} 660 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=Mtg2n
-L=0.5
-W=1
+T {G1 to D1, opens last. Regular threshold, short and wide: at ss, 1.62 V, -20 C the pair
+still conducts near 0.76 V, where G1 and G2 settle, in about 22 kOhm (pfet twice as wide)} 660 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=Mtg2n
+L=0.15
+W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l25 lab=OUT1}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l26 lab=AZ2}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l27 lab=AZM}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l28 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=Mtg2p
-L=0.5
-W=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=Mtg2p
+L=0.15
+W=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -230 0 1 {name=l29 lab=OUT1}
@@ -113,15 +114,15 @@ C {devices/lab_pin.sym} 780 -200 0 0 {name=l30 lab=AZ2_B}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l31 lab=AZM}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 lab=VDDA}
 T {G2 to OUT1, opens first: OUT1 to AZM, then AZM to G2} 660 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -40 0 0 {name=Mtg3n
-L=0.5
-W=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=Mtg3n
+L=0.15
+W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l40 lab=AZM}
@@ -129,15 +130,15 @@ C {devices/lab_pin.sym} 580 -40 0 0 {name=l41 lab=AZ2}
 C {devices/lab_pin.sym} 620 -10 0 1 {name=l42 lab=G2}
 C {devices/lab_pin.sym} 620 -40 0 1 {name=l43 lab=VSSA}
 T {AZM to G2, same as Mtg2n} 660 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -40 0 0 {name=Mtg3p
-L=0.5
-W=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=Mtg3p
+L=0.15
+W=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l44 lab=G2}

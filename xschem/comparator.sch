@@ -31,6 +31,7 @@ C {devices/lab_pin.sym} -120 80 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} -120 100 0 0 {name=l12 lab=VSSA}
 C {preamp.sym} 500 0 0 0 {name=xpreamp}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l13 lab=VDDV}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=l51 lab=VDDV2}
 C {devices/lab_pin.sym} 380 80 0 0 {name=l14 lab=VSSV}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l15 lab=VSSA}
 C {devices/lab_pin.sym} 380 -40 0 0 {name=l16 lab=G1}
@@ -39,7 +40,7 @@ C {devices/lab_pin.sym} 380 40 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 620 -40 0 1 {name=l19 lab=D1}
 C {devices/lab_pin.sym} 620 -20 0 1 {name=l20 lab=OUT1}
 C {stage2.sym} 1000 0 0 0 {name=xstage2}
-C {devices/lab_pin.sym} 880 -80 0 0 {name=l21 lab=VDDV}
+C {devices/lab_pin.sym} 880 -80 0 0 {name=l21 lab=VDDV2}
 C {devices/lab_pin.sym} 880 80 0 0 {name=l22 lab=VSSV}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 880 -20 0 0 {name=l24 lab=OUT1}
@@ -55,6 +56,7 @@ C {devices/lab_pin.sym} 620 320 0 1 {name=l32 lab=VDDV}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l33 lab=VSSV}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l34 lab=NB}
 C {devices/lab_pin.sym} 620 440 0 1 {name=l35 lab=CMP}
+C {devices/lab_pin.sym} 620 360 0 1 {name=l50 lab=VDDV2}
 T {estimated wire load} 1300 -380 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1300 -300 0 0 {name=Cw_G1 m=1 value=4f}
 C {devices/lab_pin.sym} 1300 -330 0 0 {name=l36 lab=G1}

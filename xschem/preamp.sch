@@ -12,6 +12,7 @@ C {devices/iopin.sym} -200 -400 0 0 {name=p5 lab=G2}
 C {devices/iopin.sym} -200 -370 0 0 {name=p6 lab=D1}
 C {devices/iopin.sym} -200 -340 0 0 {name=p7 lab=OUT1}
 C {devices/iopin.sym} -200 -310 0 0 {name=p8 lab=NB}
+C {devices/iopin.sym} -200 -280 0 0 {name=p9 lab=VDDV2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -500 0 0 {name=M3
 L=2
 W=4
@@ -99,7 +100,8 @@ T {band limit, about 90 fF: sets tau1 and the noise bandwidth} 520 -300 0 0 0.2 
 T {Output clamp. Md senses OUT1 like the stage-2 input device and Mth sinks one bias finger, so CLX
 rests near VSSV until OUT1 falls some 50 to 100 mV below its auto-zero level. Beyond that Md's excess
 lifts CLX and Mt passes it into OUT1. Both decisions then leave the same clamped state, whatever the
-pixel step, and near the trip point the clamp is off and adds no load or noise} 700 -600 0 0 0.2 0.2 {}
+pixel step, and near the trip point the clamp is off and adds no load or noise. Md sits on stage 2's
+VDDV2: its sense current follows OUT1, and on the mirror's VDDV it would close a positive loop} 700 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -500 0 0 {name=Md
 L=2.4
 W=1
@@ -111,10 +113,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -530 0 1 {name=l23 lab=VDDV}
+C {devices/lab_pin.sym} 820 -530 0 1 {name=l23 lab=VDDV2}
 C {devices/lab_pin.sym} 780 -500 0 0 {name=l24 lab=OUT1}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=l25 lab=CLX}
-C {devices/lab_pin.sym} 820 -500 0 1 {name=l26 lab=VDDV}
+C {devices/lab_pin.sym} 820 -500 0 1 {name=l26 lab=VDDV2}
 T {clamp sense: a fifth of the mirror W/L, about 0.75 uA at the auto-zero level} 840 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=Mth
 L=2
@@ -146,7 +148,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l31 lab=CLX}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l32 lab=OUT1}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l33 lab=OUT1}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l34 lab=VDDV}
+C {devices/lab_pin.sym} 1020 -400 0 1 {name=l34 lab=VDDV2}
 T {clamp diode CLX to OUT1, small for little load on OUT1} 1040 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=Mk
 L=0.5

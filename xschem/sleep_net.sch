@@ -9,6 +9,7 @@ C {devices/iopin.sym} -200 -520 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -200 -490 0 0 {name=p2 lab=VSSA}
 C {devices/iopin.sym} -200 -460 0 0 {name=p3 lab=VDDV}
 C {devices/iopin.sym} -200 -430 0 0 {name=p4 lab=VSSV}
+C {devices/iopin.sym} -200 -250 0 0 {name=p10 lab=VDDV2}
 C {devices/iopin.sym} -200 -400 0 0 {name=p5 lab=IB_CMP}
 C {devices/iopin.sym} -200 -370 0 0 {name=p6 lab=NB}
 C {devices/ipin.sym} -200 -340 0 0 {name=p7 lab=SLEEP}
@@ -16,7 +17,7 @@ C {devices/ipin.sym} -200 -310 0 0 {name=p8 lab=SLEEP_B}
 C {devices/iopin.sym} -200 -280 0 0 {name=p9 lab=CMP}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=Mh1
 L=0.15
-W=24
+W=12
 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -29,10 +30,11 @@ C {devices/lab_pin.sym} 120 -530 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l2 lab=SLEEP}
 C {devices/lab_pin.sym} 120 -470 0 1 {name=l3 lab=HMID}
 C {devices/lab_pin.sym} 120 -500 0 1 {name=l4 lab=VDDA}
-T {header pair: about 0.2 kohm in all. Twice what the drop alone needs: the preamp clamp sense draws a current that follows OUT1, and through a stiffer VDDV it cannot close a positive loop around the G2 auto-zero loop at ss_cold} 140 -540 0 0 0.2 0.2 {}
+T {preamp header pair: about 0.4 kohm in all, 20 mV of drop at most. The preamp alone draws from VDDV, so its
+supply current is the tail's and the clamp's and the G2 auto-zero loop cannot close a second loop through VDDV} 140 -540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=Mh2
 L=0.15
-W=24
+W=12
 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,3 +157,35 @@ C {devices/lab_pin.sym} 680 -400 0 0 {name=l34 lab=SLEEP}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l35 lab=VSSA}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l36 lab=VSSA}
 T {CMP hold: the logic reads low in sleep} 740 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=Mh3
+L=0.15
+W=12
+nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 100 300 0 0 {name=Mh4
+L=0.15
+W=12
+nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l40 lab=VDDA}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l41 lab=SLEEP}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l42 lab=HMID2}
+C {devices/lab_pin.sym} 120 200 0 1 {name=l43 lab=VDDA}
+C {devices/lab_pin.sym} 120 270 0 1 {name=l44 lab=HMID2}
+C {devices/lab_pin.sym} 80 300 0 0 {name=l45 lab=SLEEP}
+C {devices/lab_pin.sym} 120 330 0 1 {name=l46 lab=VDDV2}
+C {devices/lab_pin.sym} 120 300 0 1 {name=l47 lab=VDDA}
+T {stage-2 header pair, same as the preamp's: the second stage and its inverters draw a current that
+follows OUT1 (their crowbar peaks at the trip point), and on their own VDDV2 it no longer moves the mirror} 140 160 0 0 0.2 0.2 {}

@@ -30,15 +30,16 @@ rpix pix_d pix 10k
 cpix pix 0 1.5p
 
 xinput pix ramp g1 g2 d1 out1 az az_b az az_b vdda vssa cmp_input
-xpreamp vddv vssv vssa g1 g2 d1 out1 nb preamp
-xstage2 vddv vssv vssa out1 cmp nb stage2
-xsleep vdda vssa vddv vssv ib_cmp nb sleep sleep_b cmp sleep_net
+xpreamp vddv vssv vssa g1 g2 d1 out1 nb vddv2 preamp
+xstage2 vddv2 vssv vssa out1 cmp nb stage2
+xsleep vdda vssa vddv vssv vddv2 ib_cmp nb sleep sleep_b cmp sleep_net
 cw_g1 g1 vssa 4f
 cw_g2 g2 vssa 4f
 cw_d1 d1 vssa 2f
 cw_out1 out1 vssa 3f
 cw_nb nb vssa 3f
 cw_vddv vddv vssa 5f
+cw_vddv2 vddv2 vssa 5f
 cw_vssv vssv vssa 5f
 cload cmp 0 5f
 
