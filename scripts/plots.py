@@ -1,4 +1,4 @@
-"""Datasheet plots from a sign-off run's bench folders (generated PNGs in docs/plots).
+"""Datasheet plots from a sign-off run's bench folders (generated PNGs in doc/plots).
 
 Usage: python3 scripts/plots.py RUN_FOLDER [OUT_FOLDER], where RUN_FOLDER holds the benches'
 corner folders, e.g. build/signoff/column/spec.
@@ -88,7 +88,7 @@ def main(argv=None):
         print(__doc__, file=sys.stderr)
         return 2
     run = Path(argv[0])
-    out = Path(argv[1]) if len(argv) > 1 else Path("docs/plots")
+    out = Path(argv[1]) if len(argv) > 1 else Path("doc/plots")
     out.mkdir(parents=True, exist_ok=True)
     try:
         for plot in (conversion, noise, wakeup):

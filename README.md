@@ -85,4 +85,4 @@ sample; `make logic-test` runs the logic's own Icarus benches.
 | flow/ | Yosys synthesis of the logic onto sky130_fd_sc_hd |
 | signoff/ | the locked limits, the configuration and the open items |
 | tests/ | pytest tests; cases/ for inputs written here, faults/ for planted faults |
-| doc/, docs/ | design review, review status, design notes, datasheet and plots |
+| doc/ | design review, review status, design notes, datasheet and plots |
