@@ -27,7 +27,8 @@ Xlogic clk rst_n start sleep_en x8 cmp az1 az1_b az2 az2_b ramp_en ramp_rst x8_r
 Xcolumn vdda 0 ib_cmp ib_ramp pix ramp x8_r ramp_en ramp_rst az1 az1_b az2 az2_b sleep sleep_b cmp column
 
 * bench pixel: floating-diffusion levels for PIX of about 1.2/0.42, 1.35/0.75, 1.5/1.1, 1.65/1.45,
-* 1.8/1.75 and 1.5/1.4 V
+* 1.8/1.75 V, and 1.5/0.75 V at nominal slope: a near-full-scale code, which shows droop on the
+* held gates over the whole signal window
 Xpixel pix fd vdd_pix 0 bench_pixel
 Rfd fd_src fd 1k
 Vfd fd_src 0 pwl(0 1.085
@@ -36,11 +37,18 @@ Vfd fd_src 0 pwl(0 1.085
 + 9.385u 1.414 9.395u 0.976 12.0u 0.976 12.01u 1.578
 + 13.385u 1.578 13.395u 1.359 16.0u 1.359 16.01u 1.742
 + 17.385u 1.742 17.395u 1.687 20.0u 1.687 20.01u 1.414
-+ 21.385u 1.414 21.395u 1.305)
++ 21.385u 1.414 21.395u 0.594)
 
-.save v(clk) v(ramp_rst) v(cmp) v(pix) v(ramp) v(done) v(ovr) v(tx) v(az1) v(x8_r)
+.save v(xcolumn.xcmp.g2) v(clk) v(ramp_rst) v(cmp) v(pix) v(ramp) v(done) v(ovr) v(tx) v(az1) v(x8_r)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
 + i(vdda) i(vm_cmp) i(vm_ramp)
+
+* G2 holds its auto-zero level on Cm alone: its change from the reset decision to the signal
+* decision of the nominal conversion is the droop that the CDS code sees. Both are read as CMP
+* rises, so the preamp's kickback onto G2 is the same at each.
+.meas tran nominal_g2_at_reset find v(xcolumn.xcmp.g2) when v(cmp)='vdd/2' rise=1 td=20.75u
+.meas tran nominal_g2_at_signal find v(xcolumn.xcmp.g2) when v(cmp)='vdd/2' rise=2 td=20.75u
+.meas tran nominal_g2_droop_mv param='(nominal_g2_at_signal - nominal_g2_at_reset) * 1000'
 
 .control
 set num_threads=1

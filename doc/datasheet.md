@@ -75,7 +75,7 @@ The first decision after wake-up falls about 65 counts after START.
 The noise meets its limit at every corner, with 23 uV to spare at ff_hot; the stretch limit of
 200 uV is missed, and the comparator's two decisions alone give 160 uV there. The ramp's share
 includes the bias reference's noise, which the ramp mirror passes divided by sixteen
-(docs/attempts/noise_cds-3.md), so the IB_RAMP reference must be at least as quiet as the
+(doc/attempts/noise_cds-3.md), so the IB_RAMP reference must be at least as quiet as the
 bench's nfet mirror (W 16, L 4 at 8 uA).
 
 ## Curves

@@ -164,11 +164,11 @@ at ff_hot against 300, almost all of it the ramp's. A breakdown gave 420 uV to e
 bench mirror nfets, 159 uV to the ramp's mirror unit and 156 uV to its diode: a 1:1 mirror copies
 its reference's noise current, and the 10 ns gate filter cuts nothing in the ramp's band. A
 filter with a bypass closed at wake was tried and not landed, because it freezes the reference
-noise sampled over the short settling time as a gain error (docs/attempts/noise_cds-1.md). The
+noise sampled over the short settling time as a gain error (doc/attempts/noise_cds-1.md). The
 mirror first divided an eightfold reference (IB_RAMP 4 uA into eight diode units), with units of
-1.2/8 um for 1/f noise: 333 uV at ff_hot (docs/attempts/noise_cds-2.md). Most of what was left was
+1.2/8 um for 1/f noise: 333 uV at ff_hot (doc/attempts/noise_cds-2.md). Most of what was left was
 still the reference's noise, so the mirror now divides a sixteenfold reference (IB_RAMP 8 uA into
-sixteen units): 277 uV at ff_hot in the noise bench (docs/attempts/noise_cds-3.md).
+sixteen units): 277 uV at ff_hot in the noise bench (doc/attempts/noise_cds-3.md).
 
 **Noise integration times out of date.** The noise bench's post step integrated the reset ramp
 over 21 counts, while column_x8's nominal conversions decide 25 to 27 counts into the reset
