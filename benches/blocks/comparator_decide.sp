@@ -81,7 +81,8 @@ cload cmp 0 5f
 
 * gear: with the trapezoidal rule one ramp reset at ff_hot stalled on a too-small time step
 .option method=gear
-.tran 0.1n {tc_end+300n} 0 0.2n
+* 0.05 ns step: at slow_cold the third ramp reset stalled on a 0.2 ns step
+.tran 0.1n {tc_end+300n} 0 0.05n
 
 * auto-zero levels of the ramp, stored when G1's switch opens
 .meas tran vrz_a find v(ramp) at={ta_hold+az1_delay+10n}
