@@ -43,18 +43,22 @@ Vfd fd_src 0 pwl(0 1.085
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
 + i(vdda) i(vm_cmp) i(vm_ramp)
 
-* G2 holds its auto-zero level on Cm alone: its change from the reset decision to the signal
-* decision of the nominal conversion is the droop that the CDS code sees. Both are read as CMP
-* rises, so the preamp's kickback onto G2 is the same at each.
-.meas tran nominal_g2_at_reset find v(xcolumn.xcmp.g2) when v(cmp)='vdd/2' rise=1 td=20.75u
-.meas tran nominal_g2_at_signal find v(xcolumn.xcmp.g2) when v(cmp)='vdd/2' rise=2 td=20.75u
-.meas tran nominal_g2_droop_mv param='(nominal_g2_at_signal - nominal_g2_at_reset) * 1000'
+.csparam cmp_half='vdd/2'
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 34.6u 0 2n
+
+* G2 holds its auto-zero level on Cm alone: its change from the reset decision to the signal
+* decision of the nominal conversion is the droop that the CDS code sees. Both are read as CMP
+* rises, so the preamp's kickback onto G2 is the same at each.
+meas tran g2_reset find v(xcolumn.xcmp.g2) when v(cmp)=$&cmp_half rise=1 td=20.75u
+meas tran g2_signal find v(xcolumn.xcmp.g2) when v(cmp)=$&cmp_half rise=2 td=20.75u
+let nominal_g2_droop_mv = (g2_signal - g2_reset) * 1000
+echo "nominal_g2_droop_mv = $&nominal_g2_droop_mv"
+
 wrdata column_x8.txt v(clk) v(ramp_rst) v(cmp) v(pix) v(ramp) v(done) v(ovr) v(tx)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)
 .endc
