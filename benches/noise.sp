@@ -3,6 +3,8 @@ noise: pixel-referred noise of one CDS code, an estimate from .noise
 * auto-zero: switches open, G1 and G2 held at their auto-zero levels through 1 Gohm noiseless
 * resistors (a pole far below 1/(2 T_CDS)). RAMP is held by a source, whose current is the ramp
 * source's output noise. The bench pixel is simulated apart and its noise only printed.
+* The sweeps start two decades below 1/T_frame of the post step's two-frame difference, so the
+* ramp's 1/f noise is integrated down to where the frame difference removes it.
 
 .param vdd=1.8 vdd_pix=3.3
 .include ../build/netlist/column.spice
@@ -37,6 +39,13 @@ Vg2 g2_hold 0 0.9
 Hramp ramp_current 0 Vramp 1
 Rramp_current ramp_current 0 1 noisy=0
 
+* IB_RAMP reference apart, its output held at the pin's operating voltage
+Xref ref_cmp ref_pin vddb 0 bench_bias icmp=1u iramp=8u
+Rref_cmp ref_cmp 0 100k noisy=0
+Vref_pin ref_pin 0 0.5
+Href ref_current 0 Vref_pin 1
+Rref_current ref_current 0 1 noisy=0
+
 * bench pixel apart
 Vpix_supply vdd_pix 0 {vdd_pix}
 Vfd fd 0 dc 1.55 ac 1
@@ -52,6 +61,8 @@ op
 let g1_level = v(xcolumn.xcmp.g1)
 let g2_level = v(xcolumn.xcmp.g2)
 print g1_level g2_level
+let pin_level = v(ib_ramp)
+alter vref_pin dc = pin_level
 alter vg1 dc = g1_level
 alter vg2 dc = g2_level
 let high = v(vdda)
@@ -65,14 +76,14 @@ print v(xcolumn.xcmp.out1) v(xcolumn.xcmp.d1)
 * comparator: output noise at the preamp output, and its gain from PIX as output over
 * input-referred noise (each noise run makes a spectrum plot and an integrated plot, numbered in
 * turn from noise2)
-noise v(xcolumn.xcmp.out1) vpix dec 20 100 10G
+noise v(xcolumn.xcmp.out1) vpix dec 20 1m 10G
 setplot noise2
 let onoise = onoise_spectrum
 let gain = onoise_spectrum / inoise_spectrum
 wrdata cmp_noise.txt onoise gain
 
 * ramp source: short-circuit output current noise
-noise v(ramp_current) vpix dec 20 100 10G
+noise v(ramp_current) vpix dec 20 1m 10G
 setplot noise4
 let inoise = onoise_spectrum
 wrdata ramp_noise.txt inoise
@@ -85,9 +96,17 @@ let cr_f = abs(imag(i(vramp))) / (2 * pi * 100k)
 print cr_f
 
 * bench pixel on its own
-noise v(pix_apart) vfd dec 20 100 10G
+noise v(pix_apart) vfd dec 20 1m 10G
 setplot noise6
 let onoise = onoise_spectrum
 wrdata pixel_noise.txt onoise
+
+* IB_RAMP reference: current noise density at 1 Hz and 10 kHz
+noise v(ref_current) vpix dec 4 1 10k
+setplot noise8
+let ib_ramp_noise_1hz_pa = onoise_spectrum[0] * 1e12
+let ib_ramp_noise_10khz_pa = onoise_spectrum[16] * 1e12
+print frequency[0] frequency[16]
+print ib_ramp_noise_1hz_pa ib_ramp_noise_10khz_pa
 .endc
 .end

@@ -8,6 +8,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__fi
 # design values
 N_REF = 16                   # reference division, IB_RAMP = N_REF x 0.5 uA
 M1_W, M1_L = 1.2, 8.0        # mirror unit
+OUT_PARALLEL = 2             # branch 1: this many devices of this many times the unit's L, in parallel
 M2_W, M2_L = 2.0, 0.3        # cascode
 SW_W, SW_L = 1.0, 0.15       # steering switch
 CUT_W = 2.0                  # bias pin cut
@@ -74,12 +75,19 @@ mos("nfet", "MXN2", "G2", "X8", "G2X", "VSSA", 1.5, 0.15, "passes the cascode ga
 mos("pfet", "MXP2", "G2X", "X8", "VDDA", "VDDA", 0.42, 0.15, "holds the extra cascodes off in x1")
 mos("pfet", "MPG8", "G2X", "SLEEP_B", "VDDA", "VDDA", 0.42, 0.15, "pulls the x8 cascode gate to VDDA in sleep")
 
-# eight equal branches, each steered at the cascode source
+# eight branches of one unit's current, each steered at the cascode source
 for k in range(1, 9):
     g = "DF" if k == 1 else "DF8"
     gc = "G2" if k == 1 else "G2X"
     xo, xr, xu = "XO%d" % k, "XR%d" % k, "XU%d" % k
-    mos("pfet", "M1_%d" % k, xo, g, "VDDA", "VDDA", M1_W, M1_L, "mirror unit, Vov 0.31 V at tt, L 8 for low 1/f noise")
+    if k == 1:
+        # Branch 1 keeps the unit's W: one W 2.4 L 16 device gives 19% less current than a unit
+        # (narrow-width threshold), two W 1.2 L 16 devices match it within 0.4% at every corner.
+        for p in range(1, OUT_PARALLEL + 1):
+            mos("pfet", "M1_1%s" % "AB"[p - 1], xo, g, "VDDA", "VDDA", M1_W, OUT_PARALLEL * M1_L,
+                "%d of %d: together a unit's current on %dx its gate area, for 1/f noise" % (p, OUT_PARALLEL, OUT_PARALLEL ** 2))
+    else:
+        mos("pfet", "M1_%d" % k, xo, g, "VDDA", "VDDA", M1_W, M1_L, "mirror unit, Vov 0.31 V at tt, L 8 for low 1/f noise")
     mos("pfet", "MSR%d" % k, xr, "EN_B", xo, "VDDA", SW_W, SW_L, "steers to RAMP, behind the cascode")
     mos("pfet", "MSD%d" % k, xu, "RAMP_EN", xo, "VDDA", SW_W, SW_L, "steers to the dump, source never stops")
     mos("pfet", "M2R%d" % k, "RAMP", gc, xr, xr, M2_W, M2_L, "cascode to RAMP, body on source, W 2 keeps mirror Vds 0.35 V")

@@ -7,11 +7,11 @@ vsup vsup 0 {vdd}
 rsup vsup vdda 10
 
 * bench bias: nfet mirror sinking IB_RAMP, fed from its own supply so its current is not counted;
-* W 16 L 4 at 8 uA, as the column benches
+* a 4:1 mirror, output W 64 L 16 at 8 uA and diode W 256 L 16 at 32 uA, as the column benches
 vbench vbench 0 {vdd}
-iref vbench nref {ib}
-xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnmir nmir nref 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+iref vbench nref {4*ib}
+xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 W=256 L=16 nf=1 ad=74.24 as=74.24 pd=512.58 ps=512.58
+xnmir nmir nref 0 0 sky130_fd_pr__nfet_01v8 W=64 L=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 vpin ib_ramp nmir 0
 
 * controls: sleep to 2 us; wake with reset, pre-ramp 2.12, hold 2.28, reset 2.36, x1 ramp 2.44 to 16.5 us;
@@ -37,12 +37,12 @@ xcl ramp 0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 * output characteristic in x1 and x8: RAMP forced, awake, steered to RAMP
 vdc vdc 0 {vdd}
 vhi hi 0 {vdd}
-iref1 vbench nref1 {ib}
-xnref1 nref1 nref1 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnmir1 ib1 nref1 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-iref8 vbench nref8 {ib}
-xnref8 nref8 nref8 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnmir8 ib8 nref8 0 0 sky130_fd_pr__nfet_01v8 W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+iref1 vbench nref1 {4*ib}
+xnref1 nref1 nref1 0 0 sky130_fd_pr__nfet_01v8 W=256 L=16 nf=1 ad=74.24 as=74.24 pd=512.58 ps=512.58
+xnmir1 ib1 nref1 0 0 sky130_fd_pr__nfet_01v8 W=64 L=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+iref8 vbench nref8 {4*ib}
+xnref8 nref8 nref8 0 0 sky130_fd_pr__nfet_01v8 W=256 L=16 nf=1 ad=74.24 as=74.24 pd=512.58 ps=512.58
+xnmir8 ib8 nref8 0 0 sky130_fd_pr__nfet_01v8 W=64 L=16 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 vr vr 0 0.4
 vam1 r1 vr 0
 vam8 r8 vr 0
@@ -121,11 +121,17 @@ let nl8 = vecmax(abs(v(ramp) - line8) * win8) / (0.8 / 128)
 
 * highest level with the local slope within 1% of the linear slope
 let sr8 = deriv(v(ramp)) / s8
-meas tran t8sw when sr8=0.99 fall=1 from=t8b to=23u
-meas tran swing_x8_v find v(ramp) at=t8sw
 meas tran v_end_x8 find v(ramp) at=22.99u
 meas tran sr8_min min sr8 from=t8b to=22.99u
 meas tran sr8_max max sr8 from=t8b to=22.99u
+* a slow ramp at a high supply stays within 1% of its slope to the end: the swing is then
+* at least the end level, which is printed in its place
+if sr8_min ge 0.99
+  let swing_x8_v = v_end_x8
+else
+  meas tran t8sw when sr8=0.99 fall=1 from=t8b to=23u
+  meas tran swing_x8_v find v(ramp) at=t8sw
+end
 
 let slope_x1_mv_per_us = s1 * 1e-3
 let slope_x8_mv_per_us = s8 * 1e-3
