@@ -100,6 +100,12 @@ runs one simulation a process. The wakeup bench's two columns share one Verilog 
 bench made no progress past its first timestep, while the same Verilog ran in Icarus alone in a
 second. ivlng hangs on a port wider than 32 bits; each column now has its own 24-bit output port.
 
+**Unequal ramp reset holds.** RAMP_RST held the ramp for 8 counts before the reset ramp and for
+30 before the signal ramp, with the source running into the switch for all of it, so the two
+ramps did not start from the same state. The source is now steered off during TX and the pixel's
+settling, and a SIGRST phase closes the reset switch with the source on for exactly 8 counts, as
+RAMPRST does before the reset ramp. The 30 counts between the windows are unchanged.
+
 ## Comparator delay against the pixel step
 
 **The signal decision came 24 ns after the reset decision at nominal slope.** At tt the
@@ -131,6 +137,35 @@ gain negative at low frequency (-317). The clamp's sense current through the 0.4
 moved VDDV, and D1 and G1 followed it through the closed G1 switch. The headers are twice as wide
 (about 0.2 kohm), and the loop gain is +159 with 92 degrees of margin; the comparator's sleep
 current at ff_hot rose from 5.1 to 12.4 nA.
+
+**Auto-zero switches not regular-threshold.** The specification asks for regular-threshold
+transmission gates, and the first switches were LVT because a regular W 1, L 0.5 pair barely
+conducts at the auto-zero level (see above). The switches are now nfet_01v8 W 2 and pfet_01v8 W 4,
+both at L 0.15. At ss, 1.62 V and -20 C the auto-zero level is 0.76 V, where the pair conducts in
+about 22 kohm (a dc sweep of the pair alone), so a 1 pF gate settles with a 22 ns time constant
+inside the 280 ns auto-zero window. The dead zone of the pair (0.4 Mohm near 0.9 V at ss_cold)
+lies above the level the gates settle to there. The wakeup bench at ss_cold gives equal woken and
+always-awake codes (1083) and 773 ns; G2 moves 0.012 mV between the two decisions of the
+near-full-scale nominal conversion at ff_hot (column_x8).
+
+**G2 auto-zero loop gain 2.6 times the preamp's at ss_cold.** The az_loop bench gave a G2 loop
+gain of 19.5 at tt and 159 at ss_cold, against about 62 at both corners with VDDV held by a large
+capacitor. Stage 2, its inverters and the clamp's sense device drew from the preamp's VDDV a
+current that follows OUT1 (the first inverter's crowbar peaks at the trip point, where stage 2
+rests during auto-zero), and through the header that current moved VDDV and with it the mirror
+and OUT1. The loop it closed was negative at tt and positive at ss_cold. Stage 2 and the clamp's
+sense device now sit on their own header pair (VDDV2), and the two pairs share the former header
+width, so the sleep leakage is unchanged. The az_loop bench prints the inner loop's gain from the
+G2 loop with and without VDDV held: -0.010 to 0.014 at tt, ss_cold and ff_hot, -0.096 to 0.050
+over eight mismatch samples at tt, with the bench supply now behind the 2 ohm of the column
+benches.
+
+**Comparator noise up with the regular switches.** At ff_hot the comparator's share per decision
+went from 112 to 139 uV when the LVT switches became the regular W 2 / W 4 pair (noise bench with
+only the switches changed). The extra noise sits near 100 MHz, where stage 2 (M7 and M6) is seen
+at OUT1 through M6's gate-drain capacitance, and it follows where N2 rests at the .noise
+operating point. A longer switch (L 0.5) made it worse (148 uV). The CDS figure stays at 244 uV
+against 300.
 
 **Timestep too small in the block bench.** comparator_decide stalled at ff_hot with a 0.05 V
 step; it runs with gear integration, whose delays agree with the trapezoidal runs within 0.3 ns.
@@ -169,6 +204,18 @@ mirror first divided an eightfold reference (IB_RAMP 4 uA into eight diode units
 1.2/8 um for 1/f noise: 333 uV at ff_hot (doc/attempts/noise_cds-2.md). Most of what was left was
 still the reference's noise, so the mirror now divides a sixteenfold reference (IB_RAMP 8 uA into
 sixteen units): 277 uV at ff_hot in the noise bench (doc/attempts/noise_cds-3.md).
+
+**Noise estimate set by where the sweep started.** The CDS figure was 277 uV from a sweep that
+began at 100 Hz and 306 uV with the same spectra taken down to 1 Hz at ff_hot, because the ramp's
+current was still 1/f there and no observation fixed the lower limit. Temporal noise is now taken
+as in the EMVA 1288 standard (Standard for Characterization of Image Sensors and Cameras), from
+the difference of two frames 10 s apart, the shortest exposure of a deep-sky frame series: each
+spectrum is weighted by 2 sin^2(pi f T_frame) and the sweep starts at 1 mHz. The ramp's 1/f came
+from the 1:1 bench reference mirror (W 16, L 4) and a single W 1.2, L 8 mirror unit. Branch 1 of
+the mirror is now two W 1.2, L 16 devices in parallel (four times the gate area; a single W 2.4
+device gave 19% less current through the narrow-width threshold), and the bench reference is a
+4:1 nfet mirror with a W 64, L 16 output. The figure at ff_hot is 244 uV, the ramp's 1/f share
+72 uV.
 
 **Noise integration times out of date.** The noise bench's post step integrated the reset ramp
 over 21 counts, while column_x8's nominal conversions decide 25 to 27 counts into the reset
