@@ -10,7 +10,7 @@ ACTIVATE := source $(VENV)/bin/activate
 
 .PHONY: all netlist logic synth sim signoff test venv clean
 
-all: netlist logic synth
+all: netlist logic synth layout
 
 # schematics
 netlist: $(NETLISTS)

@@ -31,7 +31,6 @@ C {devices/lab_pin.sym} -120 80 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} -120 100 0 0 {name=l12 lab=VSSA}
 C {preamp.sym} 500 0 0 0 {name=xpreamp}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l13 lab=VDDV}
-C {devices/lab_pin.sym} 380 -60 0 0 {name=l51 lab=VDDV2}
 C {devices/lab_pin.sym} 380 80 0 0 {name=l14 lab=VSSV}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l15 lab=VSSA}
 C {devices/lab_pin.sym} 380 -40 0 0 {name=l16 lab=G1}
@@ -56,26 +55,5 @@ C {devices/lab_pin.sym} 620 320 0 1 {name=l32 lab=VDDV}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l33 lab=VSSV}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l34 lab=NB}
 C {devices/lab_pin.sym} 620 440 0 1 {name=l35 lab=CMP}
-C {devices/lab_pin.sym} 620 360 0 1 {name=l50 lab=VDDV2}
-T {estimated wire load} 1300 -380 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1300 -300 0 0 {name=Cw_G1 m=1 value=4f}
-C {devices/lab_pin.sym} 1300 -330 0 0 {name=l36 lab=G1}
-C {devices/lab_pin.sym} 1300 -270 0 0 {name=l37 lab=VSSA}
-C {devices/capa.sym} 1400 -300 0 0 {name=Cw_G2 m=1 value=4f}
-C {devices/lab_pin.sym} 1400 -330 0 0 {name=l38 lab=G2}
-C {devices/lab_pin.sym} 1400 -270 0 0 {name=l39 lab=VSSA}
-C {devices/capa.sym} 1500 -300 0 0 {name=Cw_D1 m=1 value=2f}
-C {devices/lab_pin.sym} 1500 -330 0 0 {name=l40 lab=D1}
-C {devices/lab_pin.sym} 1500 -270 0 0 {name=l41 lab=VSSA}
-C {devices/capa.sym} 1600 -300 0 0 {name=Cw_OUT1 m=1 value=3f}
-C {devices/lab_pin.sym} 1600 -330 0 0 {name=l42 lab=OUT1}
-C {devices/lab_pin.sym} 1600 -270 0 0 {name=l43 lab=VSSA}
-C {devices/capa.sym} 1700 -300 0 0 {name=Cw_NB m=1 value=3f}
-C {devices/lab_pin.sym} 1700 -330 0 0 {name=l44 lab=NB}
-C {devices/lab_pin.sym} 1700 -270 0 0 {name=l45 lab=VSSA}
-C {devices/capa.sym} 1800 -300 0 0 {name=Cw_VDDV m=1 value=5f}
-C {devices/lab_pin.sym} 1800 -330 0 0 {name=l46 lab=VDDV}
-C {devices/lab_pin.sym} 1800 -270 0 0 {name=l47 lab=VSSA}
-C {devices/capa.sym} 1900 -300 0 0 {name=Cw_VSSV m=1 value=5f}
-C {devices/lab_pin.sym} 1900 -330 0 0 {name=l48 lab=VSSV}
-C {devices/lab_pin.sym} 1900 -270 0 0 {name=l49 lab=VSSA}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=l36 lab=VDDV2}
+C {devices/lab_pin.sym} 620 360 0 1 {name=l37 lab=VDDV2}

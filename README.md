@@ -57,8 +57,9 @@ verdict of that run is SIGNOFF OPEN: everything that fails is on signoff/pending
 
 ## Running it
 
-The project needs the sign-off tool `signoff` on the PATH (with ngspice, xschem, Icarus Verilog
-and Yosys, and the SKY130 kit under `$PDK_ROOT`). Its last line is the verdict, and only
+The project needs the sign-off tool `signoff` on the PATH (with ngspice, xschem, Icarus Verilog,
+Yosys, Magic and KLayout's Python module under `$PYTHON_EXE`, and the SKY130 kit under
+`$PDK_ROOT`). Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that everything that failed is on the list of
 open items, signoff/pending.
 
@@ -71,18 +72,32 @@ Set up and pass the tests (the measurement scripts' tests and the logic's synthe
 
     make test
 
-`make signoff` runs the whole sign-off of signoff/column.toml at every corner and mismatch
-sample; `make logic-test` runs the logic's own Icarus benches.
+`make signoff` runs the whole sign-off of signoff/column.toml and signoff/comparator.toml at every
+corner and mismatch sample; `make layout` draws the comparator into build/gds/ with Magic;
+`make logic-test` runs the logic's own Icarus benches. `make crossings` runs each block's shortest
+bench at the crossings of the specification's ranges (outside CI, recorded in doc/crossings.md).
+
+## Bias references
+
+The column takes its two bias currents from the array. IB_CMP is 1 uA into the comparator's
+bias diode. IB_RAMP is 8 uA out of the ramp source's diode bank, which divides it by sixteen, so
+its noise reaches the ramp directly: the IB_RAMP reference must have a current noise density of
+at most 80 pA/rtHz at 1 Hz and 3 pA/rtHz at 10 kHz. A reference at that bound adds at most 96 uV
+rms to a CDS code at ff_hot. The benches' own reference, a 4:1 nfet mirror with a W 64, L 16
+output, gives 61 to 67 pA/rtHz at 1 Hz and 2.5 to 2.7 pA/rtHz at 10 kHz and adds 73 uV (noise
+bench, schematic, ff_hot).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | one schematic and symbol for each analog block, and the comparator and column levels |
+| layout/ | the comparator drawn in Magic Tcl with the kit's device generators |
+| crossings/ | the crossings configuration, run by `make crossings` outside CI |
 | rtl/ | conversion control, counter, clock gate and the d_cosim top |
 | benches/ | one ngspice deck for each bench of the sign-off, and block benches in benches/blocks/ |
 | scripts/ | measurement in Python (numpy, scipy), tested under tests/ |
 | flow/ | Yosys synthesis of the logic onto sky130_fd_sc_hd |
 | signoff/ | the locked limits, the configuration and the open items |
-| tests/ | pytest tests; cases/ for inputs written here, faults/ for planted faults |
+| tests/ | pytest tests; faults/ for planted faults (circuit and layout patches) |
 | doc/ | design review, review status, design notes, datasheet and plots |

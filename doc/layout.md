@@ -1,0 +1,95 @@
+# Comparator layout
+
+`make layout` runs Magic on layout/comparator.tcl and writes build/gds/comparator.gds; `make
+layout-png` draws doc/plots/comparator_layout.png from it. Every device comes from the kit's
+generators; the script places them in rows and wires them by rule. Its sign-off configuration is
+signoff/comparator.toml: Magic and KLayout DRC, LVS against build/netlist/comparator.spice,
+capacitance extraction, and one row on the extracted comparator alone.
+
+![Comparator layout](plots/comparator_layout.png)
+
+*Drawn layout, build/gds/comparator.gds as `make layout` wrote it (not a simulation). Blue metal1,
+orange metal2, teal metal3 and MIM bottom plates, grey outline nwell.*
+
+## Floorplan
+
+40.6 x 189.9 um, 7720 um² (figure `comparator.area_um2` of the LVS check). From the bottom:
+
+| row | contents | well, rail |
+|---|---|---|
+| R0 | sleep footers Mf1/Mf2 (two parts each), bias cut Mc1/Mc2, NB clamp, CMP hold, bias diode Mb | p-substrate, VSSA rail below |
+| R1 | input pair, M1 half then M2 half, end dummies; tail M5 (6 fingers) | p-substrate tap, VSSA |
+| R2 | input pair, M2 half then M1 half, end dummies; Mk, NMOS switches Mtg1n-Mtg3n, Mth, stage 2 NMOS | p-substrate tap, VSSA |
+| CB | band-limit MIM Cband (OUT1 to VSSA) | |
+| R3 | mirror M3/M4; PMOS switches Mtg1p-Mtg3p and Mhold; clamp Mt/Md and stage 2 PMOS | three nwells: VDDV, VDDA, VDDV2 |
+| R4 | sleep headers Mh1-Mh4, three parts each | nwell on VDDA, VDDA rail above |
+| C0-C3 | coupling MIM units, two columns | |
+
+Each transistor row has its sources and drains wired on one side and its gates on the other:
+metal1 stubs drop onto metal2 tracks, and metal3 spines join a net's tracks across rows. The
+headers sit under the VDDA rail they cut from VDDV and VDDV2, the footers over the VSSA rail they
+cut from VSSV.
+
+**Input pair.** M1 and M2 are each two halves of two 3 um fingers (W/L = 3/1.5 a finger, the
+drain shared between them), cross-coupled over two rows: fingers A A B B over B B A A, so both
+devices share one centroid in x and y. A one-finger dummy closes each row end, with gate, source
+and drain on VSSA; LVS drops it as a shorted device.
+
+**Coupling capacitors.** The eight 11 x 11 um units form four rows of two. By row, bottom to
+top: Cm Cramp, Cpix Cm, Cm Cramp, Cpix Cm. G1's units (Cpix, Cramp) and G2's (Cm) alternate in
+both directions, so G1 and G2 have one centroid. The spines of PIX, VSSA, G1, VSSA, G2, VSSA and
+RAMP run in that order in the 8 um gap between the columns: G1 and G2 are each shielded by VSSA,
+and PIX and RAMP each cross one G1 track. This keeps the wiring from PIX to G1 equal to that from
+RAMP to G1 within 0.03 fF. With the PIX and RAMP spines side by side, PIX crosses three G1
+tracks and RAMP one: 1.1 fF more from PIX to G1, a 0.2% code-gain error that delays the signal
+decision of a 0.8 V step by 19 ns (tt, extracted).
+
+**Floating nodes.** G1 and G2 tracks are outermost in each channel, each between two VSSA
+tracks. AZM's track is nearest its row, so its stub beside G2's in Mtg3n and Mtg3p stays short.
+D1 and OUT1 are never neighbours: D1 is first and OUT1 last in a channel.
+
+## Extraction
+
+`signoff extract signoff/comparator.toml`, capacitance only, total on each net from
+build/extracted/comparator.spice, against the estimated wire loads that the schematic carried
+before the layout:
+
+| net | extracted | former estimate |
+|---|---|---|
+| G1 | 118 fF (47 of it to PIX and RAMP) | 4 fF |
+| G2 | 111 fF (47 of it to VSSA through the Cm plates) | 4 fF |
+| D1 | 29 fF | 2 fF |
+| OUT1 | 39 fF | 3 fF |
+| NB | 29 fF | 3 fF |
+| VDDV | 19 fF | 5 fF |
+| VDDV2 | 36 fF | none |
+| VSSV | 23 fF | 5 fF |
+
+Magic reports about 12 fF between the plates of each MIM unit beside the kit's model: it adds
+equally to Cpix, Cramp and Cm (about 4.7%). The couplings that matter for the CDS are small: AZM to
+G2 1.9 fF, D1 to G1 3.0 fF, CMP to G1 or G2 below 0.3 fF, PIX to G1 23.69 fF against RAMP to G1
+23.73 fF.
+
+## Delay variation, comparator alone
+
+Row `delay_variation` of signoff/comparator.toml: benches/blocks/comparator_delay.sp, five
+conversions at the nominal slope over pixel levels 0.4 to 1.8 V; spread of the ten delays, at
+most 10 ns (the specification's delay variation).
+
+| corner | extracted (`signoff run signoff/comparator.toml`) | schematic (`signoff sim ... --schematic`) |
+|---|---|---|
+| tt | 0.65 ns | 0.25 ns |
+| ss_cold | 21.9 ns, fails | 10.02 ns, fails |
+| ff_hot | 0.66 ns | 0.32 ns |
+
+At ss_cold the fifth conversion decides about 20 ns later than the others on the extracted
+netlist (9.5 ns on the schematic): it follows the largest pixel step (0.4 to 1.5 V), which the
+auto-zero does not fully absorb at the slow corner. The extracted netlist with all its wiring
+capacitors deleted (one ngspice run of the same deck, on a version of the drawing whose pair
+units had drains of their own) still gave 15.5 ns: the drawn devices' junctions alone use up
+what margin there was. The row needs margin in
+the circuit, not in the drawing. Mismatch was not simulated.
+
+DRC (Magic full rules and the kit's KLayout deck), LVS and extraction pass; the planted fault
+tests/faults/comparator_cross_wire.patch (one M1 unit's drain on OUT1) fails LVS. The whole
+`signoff run signoff/comparator.toml` takes about 70 s.
