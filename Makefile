@@ -15,7 +15,8 @@ all: netlist logic synth layout
 # schematics
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
+# a level netlist holds its children, so every schematic is a prerequisite
+build/netlist/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/netlist -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }

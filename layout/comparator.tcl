@@ -21,12 +21,12 @@
 
 # ---- devices: model W L nf, copied from the schematics --------------------------------------------
 # cmp_input: auto-zero switches and the AZM hold device
-set dev(Mtg1n)   {nfet_01v8 2 0.15 1}       ;# G1 to D1
-set dev(Mtg1p)   {pfet_01v8 4 0.15 1}
-set dev(Mtg2n)   {nfet_01v8 2 0.15 1}       ;# OUT1 to AZM
-set dev(Mtg2p)   {pfet_01v8 4 0.15 1}
-set dev(Mtg3n)   {nfet_01v8 2 0.15 1}       ;# AZM to G2
-set dev(Mtg3p)   {pfet_01v8 4 0.15 1}
+set dev(Mtg1n)   {nfet_01v8 4 0.15 1}       ;# G1 to D1
+set dev(Mtg1p)   {pfet_01v8 8 0.15 1}
+set dev(Mtg2n)   {nfet_01v8 4 0.15 1}       ;# OUT1 to AZM
+set dev(Mtg2p)   {pfet_01v8 8 0.15 1}
+set dev(Mtg3n)   {nfet_01v8 4 0.15 1}       ;# AZM to G2
+set dev(Mtg3p)   {pfet_01v8 8 0.15 1}
 set dev(Mholdc)  {pfet_01v8 0.42 0.5 1}
 # preamp
 set dev(M1)      {nfet_01v8_lvt 12 1.5 1}   ;# input pair

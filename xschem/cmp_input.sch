@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 400 -230 0 0 {name=l15 lab=G2}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l16 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=Mtg1n
 L=0.15
-W=2
+W=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 620 -370 0 1 {name=l19 lab=G1}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l20 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=Mtg1p
 L=0.15
-W=4
+W=8
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,10 +82,11 @@ C {devices/lab_pin.sym} 780 -400 0 0 {name=l22 lab=AZ1_B}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l23 lab=G1}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l24 lab=VDDA}
 T {G1 to D1, opens last. Regular threshold, short and wide: at ss, 1.62 V, -20 C the pair
-still conducts near 0.76 V, where G1 and G2 settle, in about 22 kOhm (pfet twice as wide)} 660 -460 0 0 0.2 0.2 {}
+conducts in about 11 kohm near 0.76 V, where G1 and G2 settle, and a 1.1 V pixel step during
+auto-zero is absorbed within the window (pfet twice as wide)} 660 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=Mtg2n
 L=0.15
-W=2
+W=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -100,7 +101,7 @@ C {devices/lab_pin.sym} 620 -170 0 1 {name=l27 lab=AZM}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l28 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=Mtg2p
 L=0.15
-W=4
+W=8
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,7 +117,7 @@ C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 lab=VDDA}
 T {G2 to OUT1, opens first: OUT1 to AZM, then AZM to G2} 660 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=Mtg3n
 L=0.15
-W=2
+W=4
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -132,7 +133,7 @@ C {devices/lab_pin.sym} 620 -40 0 1 {name=l43 lab=VSSA}
 T {AZM to G2, same as Mtg2n} 660 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -40 0 0 {name=Mtg3p
 L=0.15
-W=4
+W=8
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
