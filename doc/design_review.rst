@@ -123,3 +123,61 @@ Second review
        corner and mismatch sample; it prints no figure if CMP is high when a window opens or
        OVR is set.
      - column_x8 rows reset_nominal, reset_nominal_mismatch, conv_nominal and conv_nominal_mismatch
+
+Third review
+------------
+
+The sign-off run of the schematic column at every corner was read against the specification.
+Each case was then simulated, and the fix is covered by the run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The noise bench swept from 100 Hz while the ramp's current was still 1/f there, so the
+       CDS figure rested on an unchosen lower limit: 277 uV from 100 Hz, 306 uV from 1 Hz at
+       ff_hot, against 300.
+     - high
+     - Temporal noise from two frames 10 s apart (EMVA 1288), weighted by
+       2 sin^2(pi f T_frame), swept from 1 mHz; the ramp's 1/f share and the figure with 1/f
+       taken down to 1 Hz are printed apart. The ramp mirror's branch has four times the gate
+       area, and the IB_RAMP reference has a stated noise bound that the bench's mirror meets.
+     - noise bench (cds_noise_uv, ramp_flicker_uv, cds_noise_1hz_uv) on the extracted comparator
+   * - V2
+     - The G2 auto-zero loop gain was 159 at ss_cold, 2.6 times the preamp's gain: stage 2 and
+       the clamp's sense device drew a current that follows OUT1 through the preamp's header,
+       closing a second loop through VDDV that was negative at tt and positive at ss_cold.
+     - medium
+     - Stage 2 and the clamp's sense device sit on their own header pair (VDDV2). The az_loop
+       bench prints the inner loop's gain, has the column benches' 2 ohm supply, and runs over
+       the mismatch samples.
+     - az_loop rows az_inner_vddv, az_inner_vddv_mismatch and az_stability_mismatch
+   * - V3
+     - The auto-zero transmission gates were nfet_01v8_lvt and pfet_01v8_lvt, where the
+       specification names regular-threshold devices.
+     - medium
+     - nfet_01v8 W 4 and pfet_01v8 W 8 at L 0.15, sized so that a 1.1 V pixel step during
+       auto-zero settles within the window at ss_cold.
+     - comparator_delay on the extracted comparator alone (signoff/comparator.toml); wakeup at
+       ss_cold; G2 droop row g2_droop_nominal at every corner
+   * - V4
+     - No row judged a near-full-scale code at nominal slope, where droop on the held gates
+       shows 64 times more than in x8 mode.
+     - medium
+     - column_x8's nominal conversion is a 0.75 V step, and the held G2's change between its two
+       decisions is a row.
+     - column_x8 rows conv_nominal, g2_droop_nominal and their mismatch rows
+   * - V5
+     - RAMP_RST held the ramp 8 counts before the reset ramp and 30 before the signal ramp
+       (R4 left open), so the two ramps started from different source states.
+     - low
+     - The source is steered off through TX; a SIGRST phase closes the reset switch with the
+       source on for exactly 8 counts before the signal window, as RAMPRST does before the reset
+       window.
+     - tb/column_logic_tb.sv hold checks; column_x8 code errors at every corner
