@@ -35,9 +35,9 @@ module conv_ctrl (
     HOLD_B  = 4'd4,   // G1 switch open two counts later
     RAMPRST = 4'd5,   // ramp back to VSSA, counter cleared
     RCONV   = 4'd6,   // reset window, counting down
-    TX_ON   = 4'd7,   // transfer pulse, ramp held where it stopped
+    TX_ON   = 4'd7,   // transfer pulse, ramp in reset, source steered off
     TX_OFF  = 4'd8,   // pixel settles
-    SIGRST  = 4'd10,  // ramp back to VSSA, as in RAMPRST
+    SIGRST  = 4'd10,  // source on into the reset switch, as in RAMPRST
     SCONV   = 4'd9    // signal window, counting up
   } phase_t;
 
@@ -135,11 +135,13 @@ module conv_ctrl (
                               || phase_next == HOLD_A);
       AZ2      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);
       // Both ramps start alike: the source is steered off while the ramp holds, then runs into the
-      // closed reset switch for exactly 8 counts, so its start-up transient cancels in the CDS code.
+      // closed reset switch for exactly 8 counts before each window. The switch itself closes at
+      // TX, because after a decision with full overdrive the comparator needs more than 8 counts
+      // at ss_cold to fall back before the signal window opens.
       RAMP_EN  <= !asleep && phase_next != HOLD_A && phase_next != HOLD_B
                   && phase_next != TX_ON && phase_next != TX_OFF;
       RAMP_RST <= phase_next == IDLE || phase_next == WAKE || phase_next == RAMPRST
-                  || phase_next == SIGRST;
+                  || phase_next == TX_ON || phase_next == TX_OFF || phase_next == SIGRST;
       TX       <= phase_next == TX_ON;
       EN       <= phase_next == RCONV || phase_next == SCONV;
       DIR      <= phase_next != RAMPRST && phase_next != RCONV;

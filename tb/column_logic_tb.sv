@@ -115,11 +115,11 @@ module column_logic_tb;
           $sformatf("reset window opens at %0d/%0d, want 45", t_rst_fall[1], t_en_rise[0]));
     check(t_en_fall[0] - t_en_rise[0] == 64,
           $sformatf("reset window %0d counts, want 64", t_en_fall[0] - t_en_rise[0]));
-    // the signal ramp's reset matches the reset ramp's: 8 counts with the source on
+    // the source runs into the reset switch for 8 counts before the signal ramp, as before the reset ramp
     check(t_tx_rise == 109 && t_tx_fall == 119 && t_ramp_en_fall[1] == 109,
           $sformatf("TX %0d..%0d, ramp held at %0d, want 109..119", t_tx_rise, t_tx_fall, t_ramp_en_fall[1]));
-    check(t_rst_rise[1] == 131 && t_ramp_en_rise[1] == 131,
-          $sformatf("SIGNAL-RESET at %0d/%0d, want 131", t_rst_rise[1], t_ramp_en_rise[1]));
+    check(t_rst_rise[1] == 109 && t_ramp_en_rise[1] == 131,
+          $sformatf("ramp reset at %0d, source on at %0d, want 109 and 131", t_rst_rise[1], t_ramp_en_rise[1]));
     check(t_rst_fall[2] == 139 && t_en_rise[1] == 139,
           $sformatf("signal window opens at %0d/%0d, want 139", t_rst_fall[2], t_en_rise[1]));
     check(t_en_fall[1] - t_en_rise[1] == sig_len,
