@@ -19,13 +19,15 @@ xmout ibm nbp vmir vmir sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=
 vib ibm ib_cmp 0
 
 * control timing in 10 ns counts: sequence A at x8 slope, B at nominal slope with a signal
-* conversion, C at a sixteenth of nominal for the static trip point
+* conversion, C at a sixteenth of nominal for the static trip point. C rises 29 mV, past the
+* 12.5 mV pre-ramp level by several times the extracted comparator's trip error at ss_cold
+* (1.2 mV at G1, 2.7 mV at the pixel), which a 14 mV rise left no room for
 .param t_wake=100n
 .param ta_pre='t_wake+120n' ta_hold='ta_pre+160n' ta_rst='ta_hold+80n' ta_ramp='ta_rst+80n' ta_end='ta_ramp+640n'
 .param tb_az='ta_end+20n' tb_pre='tb_az+120n' tb_hold='tb_pre+160n' tb_rst='tb_hold+80n' tb_ramp='tb_rst+80n' tb_end='tb_ramp+640n'
 * signal ramp long enough for the pixel step to cross
 .param tb_sig='tb_end+300n' t_sig_ramp='(pix_step+0.06)/slope_nom' tb_send='tb_sig+t_sig_ramp'
-.param tc_az='tb_send+20n' tc_pre='tc_az+120n' tc_hold='tc_pre+160n' tc_rst='tc_hold+80n' tc_ramp='tc_rst+80n' tc_end='tc_ramp+2960n'
+.param tc_az='tb_send+20n' tc_pre='tc_az+120n' tc_hold='tc_pre+160n' tc_rst='tc_hold+80n' tc_ramp='tc_rst+80n' tc_end='tc_ramp+6000n'
 .param az2_delay=20n az1_delay=40n edge=0.5n
 
 * sleep until t_wake
@@ -64,7 +66,7 @@ vramp ramp_d 0 pwl(0 0
 + {tb_ramp} 0 {tb_end} {slope_nom*640n} {tb_end+5n} 0
 + {tb_sig} 0 {tb_send} {slope_nom*t_sig_ramp} {tb_send+5n} 0
 + {tc_pre} 0 {tc_hold} {slope_nom*160n} {tc_rst} {slope_nom*160n} {tc_rst+5n} 0
-+ {tc_ramp} 0 {tc_end} {slope_slow*2960n} {tc_end+5n} 0)
++ {tc_ramp} 0 {tc_end} {slope_slow*6000n} {tc_end+5n} 0)
 rramp ramp_d ramp 1k
 cramp ramp 0 5.5p
 
