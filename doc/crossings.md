@@ -47,7 +47,7 @@ drive PIX from an ideal source or have no PIX, so vdd_pix does not bear on them.
 |---|---|---|---|
 | ramp_gen_slope | ramp source | 24 s | x1 slope at least 66.4 mV/us and x8 slope at least 531.25 mV/us (15% below nominal, what the windows are sized for); sleep current at most 40 nA |
 | comparator_sleep | comparator (shortest bench) | 1 s | sleep current at most 40 nA |
-| comparator_decide | comparator | 8 s | CMP low before every ramp; one clean decision a ramp |
+| comparator_decide | comparator | 60 s | CMP low before every ramp; one clean decision a ramp |
 | logic_cosim | column logic under d_cosim | 24 s | DOUT = 150, OVR = 0 |
 | az_loop | auto-zero loops | 2 s | phase margin at least 45 deg; inner loop gain through VDDV within -0.25 to 0.25 |
 | offset | column with logic and pixel, to the reset decision | 8 s | PIX at the decision within the specification's reset range, 1.2 to 1.8 V |
@@ -59,73 +59,70 @@ together, and the sum is given below.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn), from the run of commit XXXXXXX
-(`make crossings`, 2 min 35 s wall time on two cores). The verdict was SIGNOFF FAIL: 6 of 11
-binding rows passed, and 5 had a case with no value (see Failures).
+From the run of commit 3720014 (`make crossings`, 355 s for the benches on two cores). The
+comparator is the drawn layout, extracted with capacitance only, in every bench that holds it;
+the ramp source and the logic are schematic and synthesised netlists. In the report, "configured"
+marks the benches of the extracted comparator alone, and "schematic" those that also hold the
+ramp source or logic. The verdict was SIGNOFF PASS: all 11 binding rows met in every case.
 
 Ramp source (ramp_gen_slope):
 
-| case | x1 slope (mV/us) | x8 slope (mV/us) | x8 swing (V) | x1 nonlinearity (LSB) | x8 wake slope error (%) | sleep (nA) | x1 power (uW) | status |
-|---|---|---|---|---|---|---|---|---|
-| slow_cold | 67.93 | 543.7 | 1.226 | 0.100 | 0.068 | 0.129 | 13.33 | met |
-| fast_hot_low | 87.86 | 702.4 | 1.112 | 0.074 | 0.075 | 0.091 | 13.60 | met |
-| ss_rc_low | 86.34 | 691.3 | 1.219 | 0.107 | 0.074 | 0.129 | 13.34 | met |
-| ff_rc_high | (70.4) | (562.7) | none | 0.059 | 0.060 | 0.123 | 16.92 | no value |
-
-At ff_rc_high the bench printed no slope or swing, so all three of its binding rows fail. The
-figures in brackets come from the crossing times (t1a, t1b, t8a, t8b) in that case's log, and are
-not judged. The slow_cold x1 slope is 2.3% above its limit.
-
-Comparator:
-
-| case | sleep (nA) | comparator and ramp asleep (nA) | CMP low before ramps | clean decisions | delay x8 / nominal / signal (ns) | trip error (mV) | alpha | rail drop (mV) | power (uW) | status |
-|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 0.0116 | 0.141 | none | none | none | none | none | none | none | no value (decide) |
-| fast_hot_low | 10.68 | 10.77 | 1 | 1 | 59.7 / 117.6 / 117.8 | 0.60 | 0.470 | 7.2 | 15.58 | met |
-| ss_rc_low | 0.0116 | 0.141 | 1 | 1 | 61.2 / 110.5 / 110.7 | 0.65 | 0.464 | 7.4 | 15.31 | met |
-| ff_rc_high | 12.19 | 12.31 | 1 | 1 | 60.5 / 130.3 / 130.5 | 0.72 | 0.478 | 6.6 | 20.01 | met |
-
-Logic and auto-zero loops:
-
-| case | DOUT | OVR | phase margin (deg) | G2 unity gain (MHz) | inner gain VDDV | G1 peak gain | status |
+| case | x1 slope (mV/us) | x8 slope (mV/us) | x8 swing (V) | x1 nonlinearity (LSB) | x8 wake slope error (%) | sleep (nA) | x1 power (uW) |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 150 | 0 | 78.62 | 5.33 | -0.0101 | 0.303 | met |
-| fast_hot_low | 150 | 0 | 89.31 | 3.84 | 0.0025 | 0.626 | met |
-| ss_rc_low | 150 | 0 | 76.04 | 6.58 | -0.0101 | 0.350 | met |
-| ff_rc_high | 150 | 0 | 90.31 | 3.12 | 0.0044 | 0.623 | met |
+| slow_cold | 68.62 | 547.4 | 1.222 | 0.098 | 0.067 | 0.124 | 13.42 |
+| fast_hot_low | 88.25 | 705.3 | 1.109 | 0.072 | 0.078 | 0.128 | 13.66 |
+| ss_rc_low | 87.21 | 695.9 | 1.216 | 0.106 | 0.081 | 0.123 | 13.42 |
+| ff_rc_high | 70.33 | 561.9 | at least 1.433 | 0.057 | 0.067 | 0.135 | 16.90 |
+
+At ff_rc_high the eightfold ramp stays within 1% of its slope to its end, so the bench prints the
+end level as a lower bound on the swing. The slow_cold x1 slope is 3.3% above its limit
+(66.4 mV/us).
+
+Comparator (comparator_sleep and comparator_decide, extracted):
+
+| case | sleep (nA) | comparator and ramp asleep (nA) | CMP low before ramps | clean decisions | delay x8 / nominal / signal (ns) | trip error at G1 (mV) | coupling gain | rail drop (mV) | power (uW) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 0.017 | 0.14 | 1 | 1 | 87.1 / 177.3 / 179.6 | 1.21 | 0.449 | 6.6 | 15.73 |
+| fast_hot_low | 12.14 | 12.27 | 1 | 1 | 79.6 / 148.0 / 148.2 | 0.60 | 0.442 | 6.5 | 16.54 |
+| ss_rc_low | 0.017 | 0.14 | 1 | 1 | 87.3 / 173.4 / 176.1 | 1.25 | 0.436 | 6.6 | 15.64 |
+| ff_rc_high | 13.72 | 13.85 | 1 | 1 | 76.9 / 158.2 / 158.2 | 0.74 | 0.457 | 5.7 | 21.33 |
+
+Logic and auto-zero loops (az_loop builds the comparator from its schematic blocks, so that the
+loops can be opened between them):
+
+| case | DOUT | OVR | phase margin (deg) | G2 unity gain (MHz) | inner gain VDDV | G1 peak gain |
+|---|---|---|---|---|---|---|
+| slow_cold | 150 | 0 | 89.75 | 4.39 | -0.0101 | 0.447 |
+| fast_hot_low | 150 | 0 | 89.16 | 3.72 | 0.0025 | 0.644 |
+| ss_rc_low | 150 | 0 | 87.78 | 5.49 | -0.0101 | 0.477 |
+| ff_rc_high | 150 | 0 | 90.21 | 3.04 | 0.0044 | 0.635 |
 
 The G1 loop's gain stays below 1 over the whole sweep in every case, so the phase margin is the
 G2 loop's.
 
 Column to the reset decision (offset), at both ends of the pixel supply:
 
-| case | PIX at 3.0 / 3.6 V (V) | reset delay at 3.0 / 3.6 V (ns) | ramp past held level at 3.0 / 3.6 V (mV) | status |
-|---|---|---|---|---|
-| slow_cold | 1.398 / 1.411 | 105.83 / 105.83 | 10.38 / 10.39 | met |
-| fast_hot_low | 1.607 / 1.628 | 104.08 / 104.08 | 9.80 / 9.80 | met |
-| ss_rc_low | 1.398 / 1.411 | 92.19 / 92.19 | 10.11 / 10.11 | met |
-| ff_rc_high | 1.607 / 1.628 | 123.99 / 124.03 | 9.83 / 9.83 | met |
+| case | PIX at 3.0 / 3.6 V (V) | reset delay at 3.0 / 3.6 V (ns) | ramp past held level at 3.0 / 3.6 V (mV) |
+|---|---|---|---|
+| slow_cold | 1.398 / 1.411 | 149.6 / 149.7 | 16.71 / 16.73 |
+| fast_hot_low | 1.607 / 1.628 | 134.6 / 134.6 | 13.59 / 13.60 |
+| ss_rc_low | 1.398 / 1.411 | 131.9 / 131.9 | 15.78 / 15.79 |
+| ff_rc_high | 1.607 / 1.628 | 159.1 / 159.2 | 14.68 / 14.70 |
 
-The pixel supply moves PIX by 13 to 21 mV and the decision by at most 0.04 ns. The ramp's rise
+The pixel supply moves PIX by 13 to 21 mV and the decision by at most 0.1 ns. The ramp's rise
 past its held level includes the delay times the slope, so it is not an offset in a single run.
 
-## Failures
+## Failures of the first run, and what changed
 
-**ramp_gen_slope gives no figures at ff_rc_high.** The eightfold ramp is measured for its swing
-where the local slope falls 1% below the linear slope. At ff_rc_high (high capacitance, 1.98 V)
-the ramp is slowest and has the most headroom: it reaches 1.435 V at 22.99 us with its slope still
-within 0.52% (sr8_min = 0.9948), so that measure finds nothing. The print line that carries
-swing_x8_v also carries both slopes, and so none of them is printed. This is a fault of the bench
-and not of the ramp source. The bench has to print the end level as a lower bound on the swing
-when the slope never falls by 1%. Until then the case stands as a failure of ramp_slope_x1,
-ramp_slope_x8 and ramp_sleep_current.
+The first run (schematic comparator, before the auto-zero switches were widened) ended SIGNOFF
+FAIL with 6 of 11 binding rows met:
 
-**comparator_decide stalls at slow_cold.** ngspice stops with "Timestep too small" at 6.288 us,
-"trouble with node vaz1b#branch". That instant is the ramp reset of the bench's third sequence
-(static trip point), 40 ns after AZ1 opens. The ss_rc_low case, with the same transistors, supply
-and temperature, runs through, and an earlier run of this configuration, made before the
-auto-zero switches in cmp_input changed, ran slow_cold through as well. With the maximum time step cut from 0.2 ns to 0.05 ns the deck runs at
-slow_cold with CMP low before every ramp, clean decisions and a nominal delay of 115.3 ns (a copy
-of the deck, outside this run). We read it as a stiff step at the new auto-zero switches that the
-integrator cannot take with the 0.2 ns step, not a wrong decision. Until the bench is mended,
-slow_cold stands as a failure of cmp_low_before_ramps and cmp_clean_decisions.
+- ramp_gen_slope printed no slope or swing at ff_rc_high. The eightfold ramp never fell 1% below
+  its slope, so the swing measure found no crossing, and the print line that carries the swing
+  also carries both slopes. The bench now prints the end level as a lower bound on the swing in
+  that case.
+- comparator_decide stopped with "Timestep too small" at slow_cold at the ramp reset of its third
+  sequence. It now runs on a 0.05 ns maximum step. On the extracted comparator that third
+  sequence, a slow ramp for the static trip point, then found no decision at any case: it rose
+  only 1.9 mV past the pre-ramp level at the pixel, less than the extracted comparator's trip
+  error (2.7 mV at the pixel at slow_cold). It now rises 16.5 mV past it.
