@@ -27,7 +27,8 @@ set dev(Mtg2n)   {nfet_01v8 4 0.15 1}       ;# OUT1 to AZM
 set dev(Mtg2p)   {pfet_01v8 8 0.15 1}
 set dev(Mtg3n)   {nfet_01v8 4 0.15 1}       ;# AZM to G2
 set dev(Mtg3p)   {pfet_01v8 8 0.15 1}
-set dev(Mholdc)  {pfet_01v8 0.42 0.5 1}
+set dev(Mholdc)  {pfet_01v8 0.84 0.15 1}   ;# AZM hold pair
+set dev(Mholdn)  {nfet_01v8 0.42 0.15 1}
 # preamp
 set dev(M1)      {nfet_01v8_lvt 12 1.5 1}   ;# input pair
 set dev(M2)      {nfet_01v8_lvt 12 1.5 1}
@@ -83,7 +84,7 @@ set rows [list \
   [list R2 nmos 0 VSSA { \
     {DUM 1 VSSA VSSA VSSA} {M2 2 OUT1 G2 TAIL 2} {M1 2 D1 G1 TAIL 2} \
     {DUM 1 VSSA VSSA VSSA} {Mk 1 D1 D1 OUT1} \
-    {Mtg1n 1 D1 AZ1 G1} {Mtg2n 1 OUT1 AZ2 AZM} {Mtg3n 1 AZM AZ2 G2} \
+    {Mtg1n 1 D1 AZ1 G1} {Mtg2n 1 OUT1 AZ2 AZM} {Mtg3n 1 AZM AZ2 G2} {Mholdn 1 D1 AZ2_B AZM} \
     {Mth 1 CLX NB VSSV} {M7 1 N2 NB VSSV} {M9 1 N3 N2 VSSV} {M11 1 N4 N3 VSSV} \
     {M13 1 CMP N4 VSSV}}] \
   [list CB mim 0 {} {{Cband Cband OUT1 VSSA}}] \

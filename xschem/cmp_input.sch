@@ -148,8 +148,8 @@ C {devices/lab_pin.sym} 820 -10 0 1 {name=l46 lab=AZM}
 C {devices/lab_pin.sym} 820 -40 0 1 {name=l47 lab=VDDA}
 T {AZM to G2, same as Mtg2p} 860 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=Mhold
-L=0.5
-W=0.42
+L=0.15
+W=0.84
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -162,4 +162,20 @@ C {devices/lab_pin.sym} 1020 -70 0 1 {name=l48 lab=AZM}
 C {devices/lab_pin.sym} 980 -40 0 0 {name=l49 lab=AZ2}
 C {devices/lab_pin.sym} 1020 -10 0 1 {name=l50 lab=D1}
 C {devices/lab_pin.sym} 1020 -40 0 1 {name=l51 lab=VDDA}
-T {holds AZM at D1 while open; carries only the OUT1-side leakage} 1060 -100 0 0 0.2 0.2 {}
+T {holds AZM at D1 while open; carries only the OUT1-side leakage. A pair, because a lone pfet is off
+at ss_cold (0.76 V of Vsg), and AZM then drifts with OUT1 and moves G2 through its wiring} 1060 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 160 0 0 {name=Mholdn
+L=0.15
+W=0.42
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l55 lab=D1}
+C {devices/lab_pin.sym} 980 160 0 0 {name=l56 lab=AZ2_B}
+C {devices/lab_pin.sym} 1020 190 0 1 {name=l57 lab=AZM}
+C {devices/lab_pin.sym} 1020 160 0 1 {name=l58 lab=VSSA}
