@@ -25,35 +25,53 @@ regular-threshold sleep devices cut every leakage path (dual-threshold transisto
 
 ## Results
 
-From the whole sign-off run of commit 541afe8 (`signoff run signoff/column.toml` in CI, on a
-clean clone). Every figure is from the schematic: no layout is drawn yet, so rows that the
-specification states on the extracted comparator are judged on its schematic for now. Noise is an
-estimate from .noise.
+From CI of commit a194719 on a clean clone (`bash .ci/run`, 16.2 minutes): `signoff run
+signoff/column.toml` ends SIGNOFF OPEN (everything that fails is on signoff/pending) and
+`signoff run signoff/comparator.toml` ends SIGNOFF PASS. The comparator is drawn
+(layout/comparator.tcl) and every column bench simulates its extracted netlist, capacitance only;
+the ramp source is its schematic and the counter and control are synthesised onto the kit's
+cells, so signoff reports these rows "on the schematic". The auto-zero loop rows come from
+az_loop, which builds the comparator from its four schematic blocks so that each loop can be
+opened between them. Noise is an estimate from .noise.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
 | conv_x8_tt: CDS code error, x8 ramp, five levels | 1 LSB | 0 LSB | tt | met |
 | conv_x8: the same at every corner | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | met |
 | conv_x8_mismatch: the same, 8 mismatch samples | 1 LSB | 1 LSB | tt sample 6 | met |
-| az_stability: auto-zero loop phase margin | at least 45 deg | 88.6 deg | ss_cold | met |
-| noise_cds: noise of one CDS code, pixel-referred | 300 uV | 276.8 uV | ff_hot | met |
-| noise_cds_stretch | 200 uV (stretch) | 276.8 uV | ff_hot | missed, stretch |
-| delay_variation: comparator delay spread, nominal slope | 10 ns | 0.79 ns | ss_cold | met |
+| az_stability: auto-zero loop phase margin (schematic blocks) | at least 45 deg | 88.8 deg | ff_hot | met |
+| noise_cds: noise of one CDS code, pixel-referred, extracted comparator | 300 uV | 214.0 uV | ff_hot | met |
+| noise_cds_stretch | 200 uV (stretch) | 214.0 uV | ff_hot | missed, stretch |
+| delay_variation: comparator delay spread, nominal slope, extracted | 10 ns | 5.53 ns | ss_cold | met |
 | inl: INL on the model | 1 LSB | - | - | open: no model yet |
 | model_agreement | 1 LSB | - | - | open: no model yet |
-| offset_sigma_stretch: residual offset, 20 samples | 1 mV (stretch) | 0.32 mV | tt | met, stretch |
-| sleep_current: comparator and ramp source | 40 nA | 12.4 nA | ff_hot | met |
+| offset_sigma_stretch: residual offset, 20 samples | 1 mV (stretch) | 0.87 mV | tt | met, stretch |
+| sleep_current: comparator (extracted) and ramp source | 40 nA | 13.8 nA | ff_hot | met |
 | counter_leakage: reported beside it, clock stopped | - | 11.1 nA | ff_hot | reported |
-| wakeup: to the first valid decision | 1000 ns | 792 ns | ss_cold | met |
-| column_power: comparator, ramp source and counter | 90 uW | 67.9 uW | tt | met |
+| wakeup: to the first valid decision | 1000 ns | 947 ns | ss_cold | met |
+| column_power: comparator, ramp source and counter | 90 uW | 67.7 uW | tt | met |
 | logic_bench, logic_reset, flow rows | - | - | - | open: not built yet |
-| reset_nominal (project row): reset decision at nominal slope | 8 to 56 counts | 25 counts | ff_hot | met |
-| reset_nominal_mismatch (project row) | 8 to 56 counts | 26 counts | tt sample 1 | met |
-| conv_nominal (project row): nominal-slope CDS code error | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | met |
-| conv_nominal_mismatch (project row) | 1 LSB | 1 LSB | tt sample 4 | met |
+| reset_nominal (project row): reset decision at nominal slope | 8 to 56 counts | 37 counts | ss_cold | met |
+| reset_nominal_mismatch (project row) | 8 to 56 counts | 35 counts | tt sample 1 | met |
+| conv_nominal (project row): nominal-slope CDS code error, 0.75 V step | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | met |
+| conv_nominal_mismatch (project row) | 1 LSB | 1 LSB | tt sample 1 | met |
+| g2_droop_nominal (project row): held G2 between the decisions | -0.09 to 0.09 mV | 0.035 mV | ff_hot | met |
+| g2_droop_nominal_mismatch (project row) | -0.09 to 0.09 mV | 0.036 mV | tt sample 4 | met |
+| az_inner_vddv (project row): inner loop through VDDV | -0.25 to 0.25 | 0.014 | tt | met |
+| az_inner_vddv_mismatch (project row) | -0.25 to 0.25 | -0.111 | tt sample 4 | met |
+| az_stability_mismatch (project row) | at least 45 deg | 88.9 deg | tt sample 7 | met |
+| comparator: delay_variation on the comparator alone (signoff/comparator.toml) | 10 ns | 3.69 ns | ss_cold | met |
 
-The planted fault (tests/faults/cramp_unit_on_pix.patch) is caught by conv_x8_tt. The
-verdict of that run is SIGNOFF OPEN: everything that fails is on signoff/pending.
+Noise is temporal noise as in the EMVA 1288 standard, from the difference of two frames 10 s
+apart. At ff_hot the comparator's share is 157 uV and the ramp's 145 uV, of which 71 uV is its
+1/f; with the 1/f taken down to 1 Hz and no frame weighting the figure is 211 uV. The wake-up
+figure rose from 792 to 947 ns when the extracted comparator replaced the schematic: its
+decisions are slower (Design notes, section Comparator).
+
+Both planted faults are caught: tests/faults/cramp_unit_on_pix.patch (a ramp coupling unit wired
+to PIX in layout and schematic alike) by conv_x8_tt, and tests/faults/comparator_cross_wire.patch
+(one unit of the input pair with its drain on OUT1) by the comparator's LVS. The crossings of the
+specification's ranges are recorded in the Crossings run document, section Results: every binding row met.
 
 ## Running it
 
@@ -75,7 +93,7 @@ Set up and pass the tests (the measurement scripts' tests and the logic's synthe
 `make signoff` runs the whole sign-off of signoff/column.toml and signoff/comparator.toml at every
 corner and mismatch sample; `make layout` draws the comparator into build/gds/ with Magic;
 `make logic-test` runs the logic's own Icarus benches. `make crossings` runs each block's shortest
-bench at the crossings of the specification's ranges (outside CI, recorded in doc/crossings.md).
+bench at the crossings of the specification's ranges (outside CI, recorded in the Crossings run document in doc/).
 
 ## Bias references
 

@@ -102,9 +102,13 @@ second. ivlng hangs on a port wider than 32 bits; each column now has its own 24
 
 **Unequal ramp reset holds.** RAMP_RST held the ramp for 8 counts before the reset ramp and for
 30 before the signal ramp, with the source running into the switch for all of it, so the two
-ramps did not start from the same state. The source is now steered off during TX and the pixel's
-settling, and a SIGRST phase closes the reset switch with the source on for exactly 8 counts, as
-RAMPRST does before the reset ramp. The 30 counts between the windows are unchanged.
+ramps did not start from the same source state. The source is now steered off through TX and the
+pixel's settling, and a SIGRST phase turns it back on into the closed reset switch for exactly 8
+counts before the signal window, as RAMPRST does before the reset window. A first version also
+left the reset switch open until SIGRST. Then the comparator, which after a decision with full
+overdrive is deep in its clamped state, had only 8 counts to fall back at ss_cold, and the
+comp_delay bench found CMP high when the signal window of its no-signal conversion opened. The
+switch closes at TX again.
 
 ## Comparator delay against the pixel step
 
@@ -140,12 +144,12 @@ current at ff_hot rose from 5.1 to 12.4 nA.
 
 **Auto-zero switches not regular-threshold.** The specification asks for regular-threshold
 transmission gates, and the first switches were LVT because a regular W 1, L 0.5 pair barely
-conducts at the auto-zero level (see above). The switches are now nfet_01v8 W 2 and pfet_01v8 W 4,
-both at L 0.15. At ss, 1.62 V and -20 C the auto-zero level is 0.76 V, where the pair conducts in
-about 22 kohm (a dc sweep of the pair alone), so a 1 pF gate settles with a 22 ns time constant
-inside the 280 ns auto-zero window. The dead zone of the pair (0.4 Mohm near 0.9 V at ss_cold)
-lies above the level the gates settle to there. The wakeup bench at ss_cold gives equal woken and
-always-awake codes (1083) and 773 ns; G2 moves 0.012 mV between the two decisions of the
+conducts at the auto-zero level (see above). The switches are now nfet_01v8 and pfet_01v8 at
+L 0.15, the pfet twice as wide as the nfet. At ss, 1.62 V and -20 C the auto-zero level is 0.76 V,
+where a W 2 / W 4 pair conducts in about 22 kohm and a W 4 / W 8 pair in about 11 kohm (dc sweeps
+of the pair alone); the pair's slow region (0.4 Mohm near 0.9 V for W 2 / W 4) lies above the
+level that the gates settle to there. W 2 / W 4 was tried first and was too slow after a large
+pixel step (below); W 4 / W 8 stands. G2 moves 0.012 mV between the two decisions of the
 near-full-scale nominal conversion at ff_hot (column_x8).
 
 **G2 auto-zero loop gain 2.6 times the preamp's at ss_cold.** The az_loop bench gave a G2 loop
@@ -162,15 +166,46 @@ benches.
 
 **Comparator noise up with the regular switches.** At ff_hot the comparator's share per decision
 went from 112 to 139 uV when the LVT switches became the regular W 2 / W 4 pair (noise bench with
-only the switches changed). The extra noise sits near 100 MHz, where stage 2 (M7 and M6) is seen
+only the switches changed), and is 111 uV with the W 4 / W 8 pair that stands. The extra noise sits near 100 MHz, where stage 2 (M7 and M6) is seen
 at OUT1 through M6's gate-drain capacitance, and it follows where N2 rests at the .noise
-operating point. A longer switch (L 0.5) made it worse (148 uV). The CDS figure stays at 244 uV
-against 300.
+operating point. A longer switch (L 0.5) made it worse (148 uV).
+
+**Auto-zero not settled after a large pixel step at ss_cold.** On the extracted comparator alone
+(comparator_delay, five conversions) the conversion that follows a 0.4 to 1.5 V pixel step decided
+about 20 ns later than the others at ss_cold (10 ns on the schematic), against a 10 ns limit on the
+spread. G1 ended the auto-zero 1.6 mV from D1 and G2 2.2 mV from OUT1, against about 0.8 and 0.2
+mV in the other conversions: through W 2 / W 4 switches the gates crossed the pair's slow region
+near 0.9 V too slowly. The switches are now W 4 / W 8 (about 11 kohm at the auto-zero level at
+ss_cold); the spread is 3.7 ns extracted at ss_cold.
+
+**AZM drifting with OUT1 at ss_cold.** The column's droop row found the held G2 0.18 mV higher
+at the signal decision than at the reset decision at ss_cold, against 0.012 mV at ff_hot, where
+leakage is greatest. The pfet that holds AZM at D1 has only 0.76 V of Vsg at ss_cold and was off,
+so AZM followed OUT1 through the open switch, and the 3 fF of wiring between AZM and G2 carried
+the step onto G2. AZM is now held by a regular pair (pfet W 0.84, nfet W 0.42, L 0.15); the
+change is 0.026 mV at ss_cold (column_x8, extracted comparator).
+
+**Slower decisions on the extracted comparator.** With the drawn wiring (39 fF on OUT1 beside
+the 90 fF band-limit capacitor, and about 110 fF on each gate) the nominal decision delay at
+ss_cold rose from about 115 to 177 ns in comparator_decide, and the column's nominal reset
+decision from 27 to 37 counts into its window. The spread that the specification limits stays
+small, and the noise bench's integration times now use 37 counts.
 
 **Timestep too small in the block bench.** comparator_decide stalled at ff_hot with a 0.05 V
 step; it runs with gear integration, whose delays agree with the trapezoidal runs within 0.3 ns.
 
 ## Benches
+
+**Static trip sequence too short for the extracted comparator.** The third sequence of
+comparator_decide rises only 1.9 mV past the pre-ramp level at the pixel, and the extracted
+comparator trips 2.7 mV past it at ss_cold (1.2 mV at G1), so no decision was found in any
+crossing case. The sequence now rises 16.5 mV past it. The same bench stopped with "Timestep too
+small" at the third ramp reset at slow_cold on a 0.2 ns maximum step, and now runs on 0.05 ns.
+
+**Ramp swing unmeasured when the ramp never compresses.** At ff with high resistors and
+capacitors and 1.98 V, the eightfold ramp stays within 1% of its slope to its end, so
+ramp_gen_slope found no point where it falls 1% low and printed neither the swing nor, on the
+same line, the slopes. The bench now prints the end level as a lower bound on the swing there.
 
 **Loop broken at the wrong place.** The first az_loop deck opened the G2 loop at OUT1, between
 the preamp and the switch, and so took the 1 pF of the switch and Cm off the preamp's output: it

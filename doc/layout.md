@@ -13,15 +13,16 @@ orange metal2, teal metal3 and MIM bottom plates, grey outline nwell.*
 
 ## Floorplan
 
-40.6 x 189.9 um, 7720 um² (figure `comparator.area_um2` of the LVS check). From the bottom:
+The drawing of commit a194719 is 42.1 x 195.5 um, 8227 um² (figure `comparator.area_um2` of the
+LVS check in CI of that commit). From the bottom:
 
 | row | contents | well, rail |
 |---|---|---|
 | R0 | sleep footers Mf1/Mf2 (two parts each), bias cut Mc1/Mc2, NB clamp, CMP hold, bias diode Mb | p-substrate, VSSA rail below |
 | R1 | input pair, M1 half then M2 half, end dummies; tail M5 (6 fingers) | p-substrate tap, VSSA |
-| R2 | input pair, M2 half then M1 half, end dummies; Mk, NMOS switches Mtg1n-Mtg3n, Mth, stage 2 NMOS | p-substrate tap, VSSA |
+| R2 | input pair, M2 half then M1 half, end dummies; Mk, NMOS switches Mtg1n-Mtg3n and the AZM hold nfet, Mth, stage 2 NMOS | p-substrate tap, VSSA |
 | CB | band-limit MIM Cband (OUT1 to VSSA) | |
-| R3 | mirror M3/M4; PMOS switches Mtg1p-Mtg3p and Mhold; clamp Mt/Md and stage 2 PMOS | three nwells: VDDV, VDDA, VDDV2 |
+| R3 | mirror M3/M4; PMOS switches Mtg1p-Mtg3p and the AZM hold pfet; clamp Mt/Md and stage 2 PMOS | three nwells: VDDV, VDDA, VDDV2 |
 | R4 | sleep headers Mh1-Mh4, three parts each | nwell on VDDA, VDDA rail above |
 | C0-C3 | coupling MIM units, two columns | |
 
@@ -51,24 +52,26 @@ D1 and OUT1 are never neighbours: D1 is first and OUT1 last in a channel.
 ## Extraction
 
 `signoff extract signoff/comparator.toml`, capacitance only, total on each net from
-build/extracted/comparator.spice, against the estimated wire loads that the schematic carried
-before the layout:
+build/extracted/comparator.spice (the drawing of commit a194719), against the estimated wire
+loads that the schematic carried before the layout:
 
 | net | extracted | former estimate |
 |---|---|---|
-| G1 | 118 fF (47 of it to PIX and RAMP) | 4 fF |
-| G2 | 111 fF (47 of it to VSSA through the Cm plates) | 4 fF |
-| D1 | 29 fF | 2 fF |
-| OUT1 | 39 fF | 3 fF |
+| G1 | 121 fF (47 of it to PIX and RAMP) | 4 fF |
+| G2 | 114 fF (104 of it to VSSA, most through the Cm plates) | 4 fF |
+| D1 | 33 fF | 2 fF |
+| OUT1 | 43 fF | 3 fF |
 | NB | 29 fF | 3 fF |
-| VDDV | 19 fF | 5 fF |
-| VDDV2 | 36 fF | none |
+| VDDV | 25 fF | 5 fF |
+| VDDV2 | 48 fF | none |
 | VSSV | 23 fF | 5 fF |
 
 Magic reports about 12 fF between the plates of each MIM unit beside the kit's model: it adds
 equally to Cpix, Cramp and Cm (about 4.7%). The couplings that matter for the CDS are small: AZM to
-G2 1.9 fF, D1 to G1 3.0 fF, CMP to G1 or G2 below 0.3 fF, PIX to G1 23.69 fF against RAMP to G1
-23.73 fF.
+G2 3.2 fF, D1 to G1 4.1 fF, OUT1 to G1 1.8 fF and to G2 2.3 fF, PIX to G1 23.69 fF against RAMP to
+G1 23.73 fF. AZM's 3.2 fF to G2 is why AZM is held by a pair that conducts at every corner: a
+single pfet was off at ss_cold and let AZM follow OUT1, which moved G2 by 0.18 mV between the two
+decisions of a nominal conversion.
 
 ## Delay variation, comparator alone
 
@@ -76,19 +79,17 @@ Row `delay_variation` of signoff/comparator.toml: benches/blocks/comparator_dela
 conversions at the nominal slope over pixel levels 0.4 to 1.8 V; spread of the ten delays, at
 most 10 ns (the specification's delay variation).
 
-| corner | extracted (`signoff run signoff/comparator.toml`) | schematic (`signoff sim ... --schematic`) |
-|---|---|---|
-| tt | 0.65 ns | 0.25 ns |
-| ss_cold | 21.9 ns, fails | 10.02 ns, fails |
-| ff_hot | 0.66 ns | 0.32 ns |
+| corner | extracted, CI of commit a194719 |
+|---|---|
+| tt | 1.10 ns |
+| ss_cold | 3.69 ns |
+| ff_hot | 0.74 ns |
 
-At ss_cold the fifth conversion decides about 20 ns later than the others on the extracted
-netlist (9.5 ns on the schematic): it follows the largest pixel step (0.4 to 1.5 V), which the
-auto-zero does not fully absorb at the slow corner. The extracted netlist with all its wiring
-capacitors deleted (one ngspice run of the same deck, on a version of the drawing whose pair
-units had drains of their own) still gave 15.5 ns: the drawn devices' junctions alone use up
-what margin there was. The row needs margin in
-the circuit, not in the drawing. Mismatch was not simulated.
+The conversion that follows the largest pixel step (0.4 to 1.5 V) during auto-zero sets the
+spread at ss_cold. With W 2 / W 4 auto-zero switches it decided about 20 ns late there (extracted;
+10 ns on the schematic), because the gates crossed the switches' slow region near 0.9 V too
+slowly; the W 4 / W 8 switches settle them within the window. Mismatch is not simulated in this
+configuration; the column's own rows run the mismatch samples on the extracted comparator.
 
 DRC (Magic full rules and the kit's KLayout deck), LVS and extraction pass; the planted fault
 tests/faults/comparator_cross_wire.patch (one M1 unit's drain on OUT1) fails LVS. The whole
