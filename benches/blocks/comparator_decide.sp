@@ -21,7 +21,7 @@ vib ibm ib_cmp 0
 * control timing in 10 ns counts: sequence A at x8 slope, B at nominal slope with a signal
 * conversion, C at a sixteenth of nominal for the static trip point. C rises 29 mV, past the
 * 12.5 mV pre-ramp level by several times the extracted comparator's trip error at ss_cold
-* (1.2 mV at G1, 2.7 mV at the pixel), which a 14 mV rise left no room for
+* (up to 2.8 mV at G1, 6.3 mV at the pixel, in the crossings), which a 14 mV rise left no room for
 .param t_wake=100n
 .param ta_pre='t_wake+120n' ta_hold='ta_pre+160n' ta_rst='ta_hold+80n' ta_ramp='ta_rst+80n' ta_end='ta_ramp+640n'
 .param tb_az='ta_end+20n' tb_pre='tb_az+120n' tb_hold='tb_pre+160n' tb_rst='tb_hold+80n' tb_ramp='tb_rst+80n' tb_end='tb_ramp+640n'

@@ -59,11 +59,11 @@ together, and the sum is given below.
 
 ## Results
 
-From the run of commit 3720014 (`make crossings`, 355 s for the benches on two cores). The
-comparator is the drawn layout, extracted with capacitance only, in every bench that holds it;
-the ramp source and the logic are schematic and synthesised netlists. In the report, "configured"
-marks the benches of the extracted comparator alone, and "schematic" those that also hold the
-ramp source or logic. The verdict was SIGNOFF PASS: all 11 binding rows met in every case.
+From the run of commit 2c91786 (`make crossings`, 260 s for the benches on two cores, 4.3 minutes
+in all). The comparator is the drawn layout, extracted with capacitance only, in every bench that
+holds it; the ramp source and the logic are schematic and synthesised netlists. In the report,
+"configured" marks the benches of the extracted comparator alone, and "schematic" those that also
+hold the ramp source or logic. The verdict was SIGNOFF PASS: all 11 binding rows met in every case.
 
 Ramp source (ramp_gen_slope):
 
@@ -82,20 +82,26 @@ Comparator (comparator_sleep and comparator_decide, extracted):
 
 | case | sleep (nA) | comparator and ramp asleep (nA) | CMP low before ramps | clean decisions | delay x8 / nominal / signal (ns) | trip error at G1 (mV) | coupling gain | rail drop (mV) | power (uW) |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 0.017 | 0.14 | 1 | 1 | 87.1 / 177.3 / 179.6 | 1.21 | 0.449 | 6.6 | 15.73 |
-| fast_hot_low | 12.14 | 12.27 | 1 | 1 | 79.6 / 148.0 / 148.2 | 0.60 | 0.442 | 6.5 | 16.54 |
-| ss_rc_low | 0.017 | 0.14 | 1 | 1 | 87.3 / 173.4 / 176.1 | 1.25 | 0.436 | 6.6 | 15.64 |
-| ff_rc_high | 13.72 | 13.85 | 1 | 1 | 76.9 / 158.2 / 158.2 | 0.74 | 0.457 | 5.7 | 21.33 |
+| slow_cold | 0.018 | 0.14 | 1 | 1 | 90.4 / 204.7 / 204.7 | 2.52 | 0.448 | 6.6 | 16.07 |
+| fast_hot_low | 12.14 | 12.27 | 1 | 1 | 85.8 / 200.2 / 200.5 | 2.38 | 0.440 | 6.6 | 17.13 |
+| ss_rc_low | 0.018 | 0.14 | 1 | 1 | 91.6 / 207.4 / 207.5 | 2.81 | 0.435 | 6.6 | 16.06 |
+| ff_rc_high | 13.72 | 13.85 | 1 | 1 | 84.2 / 216.7 / 217.0 | 2.80 | 0.455 | 5.7 | 22.16 |
+
+The delays of this bench run from the ramp's crossing of the level it held at auto-zero, so they
+carry the static trip error: 2.5 mV at G1 is about 70 ns at the nominal slope. The trip error was
+0.6 to 1.25 mV in a run of the same configuration before AZM was held by a regular pair (commit
+3720014); the cause of the rise has not been traced. It is an offset that the CDS removes, and the
+column's reset decisions stay 31 to 37 counts into their 64-count window.
 
 Logic and auto-zero loops (az_loop builds the comparator from its schematic blocks, so that the
 loops can be opened between them):
 
 | case | DOUT | OVR | phase margin (deg) | G2 unity gain (MHz) | inner gain VDDV | G1 peak gain |
 |---|---|---|---|---|---|---|
-| slow_cold | 150 | 0 | 89.75 | 4.39 | -0.0101 | 0.447 |
+| slow_cold | 150 | 0 | 89.74 | 4.38 | -0.0101 | 0.447 |
 | fast_hot_low | 150 | 0 | 89.16 | 3.72 | 0.0025 | 0.644 |
-| ss_rc_low | 150 | 0 | 87.78 | 5.49 | -0.0101 | 0.477 |
-| ff_rc_high | 150 | 0 | 90.21 | 3.04 | 0.0044 | 0.635 |
+| ss_rc_low | 150 | 0 | 87.78 | 5.48 | -0.0101 | 0.477 |
+| ff_rc_high | 150 | 0 | 90.22 | 3.04 | 0.0044 | 0.635 |
 
 The G1 loop's gain stays below 1 over the whole sweep in every case, so the phase margin is the
 G2 loop's.
@@ -104,12 +110,12 @@ Column to the reset decision (offset), at both ends of the pixel supply:
 
 | case | PIX at 3.0 / 3.6 V (V) | reset delay at 3.0 / 3.6 V (ns) | ramp past held level at 3.0 / 3.6 V (mV) |
 |---|---|---|---|
-| slow_cold | 1.398 / 1.411 | 149.6 / 149.7 | 16.71 / 16.73 |
-| fast_hot_low | 1.607 / 1.628 | 134.6 / 134.6 | 13.59 / 13.60 |
-| ss_rc_low | 1.398 / 1.411 | 131.9 / 131.9 | 15.78 / 15.79 |
-| ff_rc_high | 1.607 / 1.628 | 159.1 / 159.2 | 14.68 / 14.70 |
+| slow_cold | 1.398 / 1.411 | 143.4 / 143.4 | 19.20 / 19.23 |
+| fast_hot_low | 1.607 / 1.628 | 134.1 / 134.2 | 17.53 / 17.54 |
+| ss_rc_low | 1.398 / 1.411 | 126.6 / 126.6 | 19.07 / 19.08 |
+| ff_rc_high | 1.607 / 1.628 | 158.8 / 159.0 | 16.75 / 16.77 |
 
-The pixel supply moves PIX by 13 to 21 mV and the decision by at most 0.1 ns. The ramp's rise
+The pixel supply moves PIX by 13 to 21 mV and the decision by at most 0.13 ns. The ramp's rise
 past its held level includes the delay times the slope, so it is not an offset in a single run.
 
 ## Failures of the first run, and what changed
@@ -125,4 +131,5 @@ FAIL with 6 of 11 binding rows met:
   sequence. It now runs on a 0.05 ns maximum step. On the extracted comparator that third
   sequence, a slow ramp for the static trip point, then found no decision at any case: it rose
   only 1.9 mV past the pre-ramp level at the pixel, less than the extracted comparator's trip
-  error (2.7 mV at the pixel at slow_cold). It now rises 16.5 mV past it.
+  error (2.7 mV at the pixel at slow_cold in the run of commit 3720014, up to 6.3 mV in the run
+  above). It now rises 16.5 mV past it.

@@ -183,7 +183,10 @@ at the signal decision than at the reset decision at ss_cold, against 0.012 mV a
 leakage is greatest. The pfet that holds AZM at D1 has only 0.76 V of Vsg at ss_cold and was off,
 so AZM followed OUT1 through the open switch, and the 3 fF of wiring between AZM and G2 carried
 the step onto G2. AZM is now held by a regular pair (pfet W 0.84, nfet W 0.42, L 0.15); the
-change is 0.026 mV at ss_cold (column_x8, extracted comparator).
+change is 0.026 mV at ss_cold (column_x8, extracted comparator). With the pair, comparator_decide
+finds the static trip point 2.4 to 2.8 mV above the auto-zero level at G1 in the crossings,
+against 0.6 to 1.25 mV before; the cause has not been traced. The CDS removes it, and the
+column's reset decisions stay 31 to 37 counts into their window.
 
 **Slower decisions on the extracted comparator.** With the drawn wiring (39 fF on OUT1 beside
 the 90 fF band-limit capacitor, and about 110 fF on each gate) the nominal decision delay at
