@@ -275,7 +275,7 @@ foreach row $rows {
 # Track order in each half channel, from the row outward: AZM first, then D1, the other signals,
 # the supplies and OUT1, so that the two preamp outputs never run side by side. G1 and G2 float
 # once the switches open: their tracks lie outermost, each between two VSSA tracks (the extra
-# shields are named VSSA:b and VSSA:c). AZM drifts while the switches are open, and its stub
+# shields are named VSSA:b and VSSA:c). AZM follows D1 while the switches are open, and its stub
 # beside G2's in Mtg3n and Mtg3p stays short this way: 1 fF between them moves G2 by 0.2 mV.
 proc base {n} { return [lindex [split $n :] 0] }
 set supplies {VSSA VSSV VDDA VDDV VDDV2}

@@ -230,6 +230,19 @@ at ff_hot are now -0.26 to -0.03 LSB (column_x8, schematic).
 112 mV and its reset decision comes 15 to 17 counts into the window instead of 21. Both windows
 still see the same slope within 1%, and DOUT equals its clock-grid prediction; no change was made.
 
+## Layout
+
+**PIX and RAMP wired unequally to G1.** An early placement of the comparator ran the PIX and RAMP
+spines side by side, so PIX crossed three G1 tracks and RAMP one: 1.1 fF more from PIX to G1, a
+0.2% code-gain error that delayed the signal decision of a 0.8 V step by 19 ns at tt (extracted).
+The spines now run PIX, VSSA, G1, VSSA, G2, VSSA, RAMP, so each of PIX and RAMP crosses one G1
+track, and the two couplings agree within 0.04 fF.
+
+**Stale level netlists.** After a change to cmp_input.sch, LVS compared the drawn switches with
+the old sizes in build/netlist/comparator.spice: a level's netlist holds its children, but make
+rebuilt it only when its own schematic or a symbol changed. Every level netlist now depends on
+every schematic.
+
 ## Ramp source noise
 
 **Ramp noise four times its budget.** The noise bench put one CDS code at 648 uV at tt and 720 uV
