@@ -1,8 +1,7 @@
 wakeup: first conversion after sleep, against an always-awake column
 * Column a sleeps from reset and is woken by the first START; column b never sleeps. Both convert
 * the same pixel on the same clock: a near-full-scale step (1.5 V to 0.75 V) at nominal slope, so a
-* ramp slope still settling after wake-up shows in a's code. Column a starts from the state of a
-* long sleep: its virtual supply and both preamp gates discharged.
+* ramp slope still settling after wake-up shows in a's code.
 
 .param vdd=1.8 vdd_pix=3.3
 .include ../build/netlist/column.spice
@@ -42,7 +41,13 @@ Xa vdda 0 a_ib_cmp a_ib_ramp a_pix a_ramp a_x8 a_ramp_en a_ramp_rst a_az1 a_az1_
 + a_cmp column
 Xb vdda 0 b_ib_cmp b_ib_ramp b_pix b_ramp b_x8 b_ramp_en b_ramp_rst b_az1 b_az1_b b_az2 b_az2_b b_sleep b_sleep_b
 + b_cmp column
-.ic v(xa.xcmp.vddv)=0 v(xa.xcmp.g1)=0 v(xa.xcmp.g2)=0
+* Both columns start from the state that a long sleep leaves: the operating point with every
+* control line at its sleep level (the logic's reset state), so the floating preamp gates, VDDV and
+* the ramp's filtered gates start where leakage holds them, not at zero.
+.ic v(a_sleep)={vdd} v(a_sleep_b)=0 v(a_az1)=0 v(a_az1_b)={vdd} v(a_az2)=0 v(a_az2_b)={vdd}
++ v(a_ramp_en)=0 v(a_ramp_rst)={vdd} v(a_x8)=0
++ v(b_sleep)={vdd} v(b_sleep_b)=0 v(b_az1)=0 v(b_az1_b)={vdd} v(b_az2)=0 v(b_az2_b)={vdd}
++ v(b_ramp_en)=0 v(b_ramp_rst)={vdd} v(b_x8)=0
 
 * one floating-diffusion waveform, a bench pixel each: PIX 1.5 V, then 0.75 V at the TX edge
 Xpixel_a a_pix a_fd vdd_pix 0 bench_pixel
@@ -51,6 +56,7 @@ Rfd_a fd_src a_fd 1k
 Rfd_b fd_src b_fd 1k
 Vfd fd_src 0 pwl(0 1.414 6.385u 1.414 6.395u 0.594)
 
+.save v(xa.xcmp.g1) v(xa.xcmp.g2) v(xb.xcmp.g1) v(xb.xcmp.g2) v(xa.xcmp.vddv)
 .save v(clk) v(a_sleep) v(a_ramp_rst) v(a_cmp) v(a_pix) v(a_ramp) v(a_done) v(a_ovr)
 + v(a_dout0) v(a_dout1) v(a_dout2) v(a_dout3) v(a_dout4) v(a_dout5) v(a_dout6) v(a_dout7) v(a_dout8) v(a_dout9)
 + v(a_dout10) v(a_dout11)

@@ -9,8 +9,10 @@
 # the VDDA rail; then the coupling MIM units in four rows of two.
 #
 # Input pair: M1 and M2 in two-finger halves, A B over B A (fingers AABB over BBAA), one centroid,
-# a shorted dummy at each row end. Coupling MIMs: G1's units (Cpix left, Cramp right) and G2's
-# (Cm) alternate by row and column, so G1 and G2 share one centroid. The PIX spine runs left of
+# a shorted dummy at each row end. Coupling MIMs: G1's units and G2's (Cm) alternate by row and
+# column, and Cpix and Cramp each take opposite corners (Cpix at bottom left and top right, Cramp
+# on the two middle rows, crossed), so Cpix, Cramp and Cm share one centroid and a gradient does
+# not reach the code gain Cpix/Cramp. The PIX spine runs left of
 # the gate spines and the RAMP spine right of them, so each crosses one G1 track and the wiring
 # from PIX and from RAMP to G1 stays equal within 0.1 fF: a 0.1% difference there moves the
 # signal decision of a 0.8 V step by 10 ns.
@@ -97,10 +99,10 @@ set rows [list \
   [list R4 pmos 1 VDDA [concat \
     [rep 3 {Mh1 3 HMID SLEEP VDDA}] [rep 3 {Mh2 3 VDDV SLEEP HMID}] \
     [rep 3 {Mh3 3 HMID2 SLEEP VDDA}] [rep 3 {Mh4 3 VDDV2 SLEEP HMID2}]]] \
-  [list C0 mim 0 {} {{Cm unit G2 VSSA} {Cramp unit RAMP G1}}] \
-  [list C1 mim 0 {} {{Cpix unit PIX G1} {Cm unit G2 VSSA}}] \
-  [list C2 mim 0 {} {{Cm unit G2 VSSA} {Cramp unit RAMP G1}}] \
-  [list C3 mim 0 {} {{Cpix unit PIX G1} {Cm unit G2 VSSA}}] \
+  [list C0 mim 0 {} {{Cpix unit PIX G1} {Cm unit G2 VSSA}}] \
+  [list C1 mim 0 {} {{Cm unit G2 VSSA} {Cramp unit RAMP G1}}] \
+  [list C2 mim 0 {} {{Cramp unit RAMP G1} {Cm unit G2 VSSA}}] \
+  [list C3 mim 0 {} {{Cm unit G2 VSSA} {Cpix unit PIX G1}}] \
 ]
 
 set ports {VDDA VSSA IB_CMP PIX RAMP AZ1 AZ1_B AZ2 AZ2_B SLEEP SLEEP_B CMP}
@@ -123,6 +125,7 @@ set rowgap 0.6      ;# between the half channels of two rows
 set spitch 0.75     ;# metal3 spine pitch
 set seggap 2.6      ;# between well segments: nwell spacing and enclosure
 set rails {VDDA VSSA}
+set ramp_trim 9.0   ;# RAMP spine run-on at each end, for equal PIX and RAMP coupling to G1
 
 # ---- helpers ------------------------------------------------------------------------------------
 proc sn {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
@@ -572,6 +575,12 @@ foreach key [array names tracky] {
 foreach net [array names spinex] {
     set ys $nys($net)
     if {$net eq "VSSA"} { set ys [concat $nys(VSSA) $nys(G1) $nys(G2)] }
+    # The RAMP spine sits two pitches further from G1's than the PIX spine and spans fewer MIM
+    # rows, so it runs on past its last tracks by ramp_trim at each end: the two couplings to G1
+    # then match, as the code gain needs
+    if {$net eq "RAMP"} {
+        set ys [list [expr {[tcl::mathfunc::min {*}$ys] - $ramp_trim}] [expr {[tcl::mathfunc::max {*}$ys] + $ramp_trim}]]
+    }
     foreach xv $spinex($net) {
         rect m3 [expr {$xv - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
                 [expr {$xv + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]

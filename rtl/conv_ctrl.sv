@@ -31,8 +31,8 @@ module conv_ctrl (
     IDLE    = 4'd0,
     WAKE    = 4'd1,   // auto-zero, ramp source into the reset switch
     PRERAMP = 4'd2,   // ramp rises 16 counts above its start
-    HOLD_A  = 4'd3,   // G2 switch open
-    HOLD_B  = 4'd4,   // G1 switch open two counts later
+    HOLD_A  = 4'd3,   // both auto-zero switches open
+    HOLD_B  = 4'd4,   // ramp held
     RAMPRST = 4'd5,   // ramp back to VSSA, counter cleared
     RCONV   = 4'd6,   // reset window, counting down
     TX_ON   = 4'd7,   // transfer pulse, ramp in reset, source steered off
@@ -131,8 +131,9 @@ module conv_ctrl (
     end else begin
       phase    <= phase_next;
       SLEEP    <= asleep;
-      AZ1      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP
-                              || phase_next == HOLD_A);
+      // Both auto-zero switches open on one edge. With G2's open first, the G1 loop stayed closed
+      // while OUT1 moved with G2's switch charge, and G1 stored 2.5 mV of that move.
+      AZ1      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);
       AZ2      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);
       // Both ramps start alike: the source is steered off while the ramp holds, then runs into the
       // closed reset switch for exactly 8 counts before each window. The switch itself closes at

@@ -3,11 +3,15 @@
 Column a sleeps and is woken by its first conversion; column b never sleeps and converts the
 same pixel on the same clock. The wake-up time runs from a's SLEEP falling to a's first reset
 decision, and is printed only if a's first CDS code is within one count of b's, with no OVR and
-the comparator low when each window opens.
+the comparator low when each window opens. Beside it, the woken reset decision's lag behind the
+awake one in clock counts (real-valued, positive when the woken column decides later): CDS hides
+an auto-zero that has not settled at wake-up, and this lag shows it.
 """
 
 import argparse
 import sys
+
+import numpy as np
 
 try:
     from . import cds_codes, waveform
@@ -28,11 +32,18 @@ def main(argv=None):
         woken, awake = woken[0], awake[0]
         wakes = waveform.crossings(table["time"], waveform.column(table, "a_sleep"), args.vdd / 2, "fall")
         wake = waveform.last_before(wakes, woken.reset_start)
+        clock_edges = waveform.crossings(table["time"], waveform.column(table, "clk"), args.vdd / 2, "rise")
+        period = float(np.median(np.diff(clock_edges)))
     except waveform.WaveformError as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 2
     print(f"dout_woken = {woken.dout}")
     print(f"dout_awake = {awake.dout}")
+    if woken.fault or awake.fault:
+        print("# reset_lag_counts not printed: a conversion has no valid decision")
+    else:
+        lag = ((woken.reset_decision - woken.reset_start) - (awake.reset_decision - awake.reset_start)) / period
+        print(f"reset_lag_counts = {lag:.2f}")
     faults = [f"{name}: {one.fault}" for name, one in (("woken", woken), ("awake", awake)) if one.fault]
     if not faults and abs(woken.dout - awake.dout) > 1:
         faults.append(f"the woken code differs from the always-awake code by {woken.dout - awake.dout} counts")

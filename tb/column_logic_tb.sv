@@ -108,7 +108,7 @@ module column_logic_tb;
   task automatic check_sequence(input bit mode_x8, input bit from_sleep);
     int sig_len = mode_x8 ? 200 : 1248;
     check(!from_sleep || t_sleep_fall == 1, $sformatf("SLEEP falls at %0d, want 1", t_sleep_fall));
-    // wake 12 from count 1: ramp reset released at 13, hold at 29, AZ2 at 29, AZ1 at 31
+    // wake 12 from count 1: ramp reset released at 13, hold at 29, AZ2 and AZ1 at 29
     check(t_rst_fall.size() == 3, "three RAMP_RST releases");
     check(t_rst_fall[0] == 13, $sformatf("PRE-RAMP at %0d, want 13", t_rst_fall[0]));
     // a third fall comes at DONE when the column goes back to sleep
@@ -116,7 +116,7 @@ module column_logic_tb;
           $sformatf("two ramp holds, %0d falls and %0d rises", t_ramp_en_fall.size(), t_ramp_en_rise.size()));
     check(t_ramp_en_fall[0] == 29, $sformatf("HOLD at %0d, want 29", t_ramp_en_fall[0]));
     check(t_az2_fall == 29, $sformatf("AZ2 falls at %0d, want 29", t_az2_fall));
-    check(t_az1_fall == 31, $sformatf("AZ1 falls at %0d, want 31", t_az1_fall));
+    check(t_az1_fall == 29, $sformatf("AZ1 falls at %0d, want 29", t_az1_fall));
     check(t_ramp_en_rise[0] == 37 && t_rst_rise[0] == 37,
           $sformatf("RESET-RAMP at %0d/%0d, want 37", t_ramp_en_rise[0], t_rst_rise[0]));
     check(t_rst_fall[1] == 45 && t_en_rise[0] == 45,

@@ -109,8 +109,8 @@ module logic_bench;
     endcase
   endfunction
 
-  // {AZ1, AZ2, RAMP_EN, RAMP_RST, TX, EN} in each phase: auto-zero from wake to the holds (G2's
-  // switch opens first), the source steered off in the holds, TX_ON and TX_OFF, the ramp in reset
+  // {AZ1, AZ2, RAMP_EN, RAMP_RST, TX, EN} in each phase: auto-zero from wake to the holds (both
+  // switches open together), the source steered off in the holds, TX_ON and TX_OFF, the ramp in reset
   // from TX_ON to the signal window and for 8 counts before the reset window, counting in the two
   // windows
   function automatic logic [5:0] phase_outputs(input int p, input logic asleep);
@@ -118,7 +118,7 @@ module logic_bench;
       IDLE:    phase_outputs = asleep ? 6'b000100 : 6'b111100;
       WAKE:    phase_outputs = 6'b111100;
       PRERAMP: phase_outputs = 6'b111000;
-      HOLD_A:  phase_outputs = 6'b100000;
+      HOLD_A:  phase_outputs = 6'b000000;
       HOLD_B:  phase_outputs = 6'b000000;
       RAMPRST: phase_outputs = 6'b001100;
       RCONV:   phase_outputs = 6'b001001;

@@ -12,11 +12,11 @@ def edge(time, at, rise_time=1e-9, high=VDD):
 
 
 def column_run(path, conversions, slope=0.625e6, pixel_reset=1.5, step=0.5e-9, ramp_slope=None, cmp_falls=False,
-               dout_override=None, overrange=()):
+               dout_override=None, overrange=(), reset_counts=21.3):
     """Write a run of the given conversions, each a pixel drop in volts; return the true codes.
 
     Each conversion: ramp released on clock edge k0 (reset window) and k0 + 100 (signal window),
-    decisions after a 21-count reset phase plus 3.7 ns of comparator delay.
+    decisions after a reset phase of reset_counts counts plus 3.7 ns of comparator delay.
     """
     count = 400 * len(conversions) + 50
     time = np.arange(0, count * PERIOD, step)
@@ -35,7 +35,7 @@ def column_run(path, conversions, slope=0.625e6, pixel_reset=1.5, step=0.5e-9, r
     for index, drop in enumerate(conversions):
         base = 400 * index + 10
         starts = [(base + 10) * PERIOD, (base + 150) * PERIOD]
-        decisions = [starts[0] + 21.3 * PERIOD + delay, starts[1] + 21.3 * PERIOD + drop / slope + delay]
+        decisions = [starts[0] + reset_counts * PERIOD + delay, starts[1] + reset_counts * PERIOD + drop / slope + delay]
         for start, stop in zip(starts, [starts[0] + 64 * PERIOD, starts[1] + 200 * PERIOD]):
             ramp_rst -= edge(time, start + 0.3e-9) - edge(time, stop + 0.3e-9)
             inside = (time >= start) & (time < stop)
@@ -64,16 +64,17 @@ def column_run(path, conversions, slope=0.625e6, pixel_reset=1.5, step=0.5e-9, r
     return codes
 
 
-def two_columns(path, drop=0.75, woken_offset=0, sleep_until=50e-9, **options):
+def two_columns(path, drop=0.75, woken_offset=0, sleep_until=50e-9, woken_reset_counts=21.3, awake_reset_counts=21.3,
+                **options):
     """A woken column a and an always-awake column b converting the same drop; a's code is moved by woken_offset."""
     import os
     import tempfile
     with tempfile.TemporaryDirectory() as folder:
         plain = os.path.join(folder, "b.txt")
-        codes = column_run(plain, [drop], **options)
+        codes = column_run(plain, [drop], reset_counts=awake_reset_counts, **options)
         lines = open(plain).read().splitlines()
         moved = os.path.join(folder, "a.txt")
-        column_run(moved, [drop], dout_override=[codes[0] + woken_offset], **options)
+        column_run(moved, [drop], dout_override=[codes[0] + woken_offset], reset_counts=woken_reset_counts, **options)
         moved_lines = open(moved).read().splitlines()
     names = lines[0].split()
     header = ["time", "clk", "a_sleep"] + ["a_" + name for name in names[2:]] + ["b_" + name for name in names[2:]]

@@ -43,3 +43,20 @@ def test_missing_columns_fail(tmp_path):
     synthetic.column_run(table, [0.5])
     assert wakeup.main([str(table), "--vdd", "1.8"]) == 2
     assert wakeup.main([str(tmp_path / "none.txt"), "--vdd", "1.8"]) == 2
+
+
+@pytest.mark.parametrize("woken, awake", [(24.3, 21.3), (21.3, 24.3)])
+def test_reset_lag_in_counts_with_its_sign(tmp_path, capsys, woken, awake):
+    table = tmp_path / "run.txt"
+    synthetic.two_columns(table, woken_reset_counts=woken, awake_reset_counts=awake)
+    assert wakeup.main([str(table), "--vdd", "1.8"]) == 0
+    _, found = figures(capsys)
+    assert found["reset_lag_counts"] == pytest.approx(woken - awake, abs=0.05)
+
+
+def test_no_lag_without_a_valid_decision(tmp_path, capsys):
+    table = tmp_path / "run.txt"
+    synthetic.two_columns(table, overrange=(0,))
+    assert wakeup.main([str(table), "--vdd", "1.8"]) == 0
+    out, found = figures(capsys)
+    assert "reset_lag_counts" not in found and "reset_lag_counts not printed" in out

@@ -9,12 +9,13 @@ T {Cpix = Cramp = 2 units for unity code gain} 60 -520 0 0 0.2 0.2 {}
 T {Cm = 4 units, equal to Cpix + Cramp, so G2 sees the same load as G1} 60 -280 0 0 0.2 0.2 {}
 T {alpha = Cpix / C(G1) is about 0.49 with the pair gate and switches} 60 -500 0 0 0.2 0.2 {}
 T {Auto-zero switches} 560 -560 0 0 0.3 0.3 {}
-T {LVT: the auto-zero level sits 0.7 to 0.8 V below VDDV, where a regular PMOS (|Vt| near 1.1 V at ss_cold)
-and a regular NMOS with its body effect are both off. Open, each gate is reverse-biased by 0.4 V or
-more, so L = 0.5 um keeps the off leakage small. OUT1 alone rises to within 50 mV of VDDV after a
-decision; there an open LVT PMOS leaks 5 to 15 nA at ff_hot, so the G2 switch is split in two and
-its middle node AZM is held at D1, which stays a threshold below VDDV} 560 -520 0 0 0.2 0.2 {}
-T {N and P of equal W*L so their charge injection cancels} 560 -500 0 0 0.2 0.2 {}
+T {Regular threshold, L 0.15: the auto-zero level sits 0.7 to 0.8 V below VDDA, so the nfet (W 4)
+carries it at every corner and the pfet (W 8) helps at tt and ff; at ss_cold, with 0.78 V of Vsg, the
+pfet is nearly off. Their channel charge therefore does not cancel, and the two switches open on the
+same clock edge: opened 20 ns apart, G1's loop followed OUT1 after G2's switch opened and stored
+2.5 mV of trip error at ss_cold, against 0.2 mV when both open together (comparator_decide, extracted).
+OUT1 alone rises to within 50 mV of VDDV after a decision, so the G2 switch is split in two and its
+middle node AZM is held at D1, which stays a threshold below VDDV} 560 -520 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -520 0 0 {name=p1 lab=PIX}
 C {devices/iopin.sym} -200 -490 0 0 {name=p2 lab=RAMP}
 C {devices/iopin.sym} -200 -460 0 0 {name=p3 lab=G1}
@@ -81,7 +82,7 @@ C {devices/lab_pin.sym} 820 -430 0 1 {name=l21 lab=D1}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l22 lab=AZ1_B}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l23 lab=G1}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l24 lab=VDDA}
-T {G1 to D1, opens last. Regular threshold, short and wide: at ss, 1.62 V, -20 C the pair
+T {G1 to D1. Regular threshold, short and wide: at ss, 1.62 V, -20 C the pair
 conducts in about 11 kohm near 0.76 V, where G1 and G2 settle, and a 1.1 V pixel step during
 auto-zero is absorbed within the window (pfet twice as wide)} 660 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=Mtg2n
@@ -114,7 +115,7 @@ C {devices/lab_pin.sym} 820 -230 0 1 {name=l29 lab=OUT1}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l30 lab=AZ2_B}
 C {devices/lab_pin.sym} 820 -170 0 1 {name=l31 lab=AZM}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l32 lab=VDDA}
-T {G2 to OUT1, opens first: OUT1 to AZM, then AZM to G2} 660 -260 0 0 0.2 0.2 {}
+T {G2 to OUT1 through AZM, opens with G1's switch} 660 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=Mtg3n
 L=0.15
 W=4

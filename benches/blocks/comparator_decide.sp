@@ -28,7 +28,7 @@ vib ibm ib_cmp 0
 * signal ramp long enough for the pixel step to cross
 .param tb_sig='tb_end+300n' t_sig_ramp='(pix_step+0.06)/slope_nom' tb_send='tb_sig+t_sig_ramp'
 .param tc_az='tb_send+20n' tc_pre='tc_az+120n' tc_hold='tc_pre+160n' tc_rst='tc_hold+80n' tc_ramp='tc_rst+80n' tc_end='tc_ramp+6000n'
-.param az2_delay=20n az1_delay=40n edge=0.5n
+.param az2_delay=20n az1_delay=20n edge=0.5n
 
 * sleep until t_wake
 vsleep sleep_d 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+edge} 0)
@@ -36,7 +36,7 @@ vsleepb sleepb_d 0 pwl(0 0 {t_wake} 0 {t_wake+edge} {vdd})
 rsleep sleep_d sleep 100
 rsleepb sleepb_d sleep_b 100
 
-* auto-zero switches: closed from the start of each sequence, AZ2 opens before AZ1
+* auto-zero switches: closed from the start of each sequence, both open together
 vaz2 az2_d 0 pwl(0 {vdd}
 + {ta_hold+az2_delay} {vdd} {ta_hold+az2_delay+edge} 0 {tb_az} 0 {tb_az+edge} {vdd}
 + {tb_hold+az2_delay} {vdd} {tb_hold+az2_delay+edge} 0 {tc_az} 0 {tc_az+edge} {vdd}

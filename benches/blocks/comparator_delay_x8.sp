@@ -45,7 +45,7 @@ vsleepb sleepb_d 0 pwl(0 0 100n 0 {100n+edge} {vdd})
 rsleep sleep_d sleep 100
 rsleepb sleepb_d sleep_b 100
 
-* auto-zero: closed while idle, AZ2 opens 20 ns after the hold, AZ1 20 ns later
+* auto-zero: closed while idle, AZ2 and AZ1 open together 20 ns after the hold
 vaz2 az2_d 0 pwl(0 {vdd}
 + {hold1+20n} {vdd} {hold1+20n+edge} 0 {s2-300n} 0 {s2-300n+edge} {vdd}
 + {hold2+20n} {vdd} {hold2+20n+edge} 0 {s3-300n} 0 {s3-300n+edge} {vdd}
@@ -59,17 +59,17 @@ vaz2b az2b_d 0 pwl(0 0
 + {hold4+20n} 0 {hold4+20n+edge} {vdd} {s5-300n} {vdd} {s5-300n+edge} 0
 + {hold5+20n} 0 {hold5+20n+edge} {vdd})
 vaz1 az1_d 0 pwl(0 {vdd}
-+ {hold1+40n} {vdd} {hold1+40n+edge} 0 {s2-300n} 0 {s2-300n+edge} {vdd}
-+ {hold2+40n} {vdd} {hold2+40n+edge} 0 {s3-300n} 0 {s3-300n+edge} {vdd}
-+ {hold3+40n} {vdd} {hold3+40n+edge} 0 {s4-300n} 0 {s4-300n+edge} {vdd}
-+ {hold4+40n} {vdd} {hold4+40n+edge} 0 {s5-300n} 0 {s5-300n+edge} {vdd}
-+ {hold5+40n} {vdd} {hold5+40n+edge} 0)
++ {hold1+20n} {vdd} {hold1+20n+edge} 0 {s2-300n} 0 {s2-300n+edge} {vdd}
++ {hold2+20n} {vdd} {hold2+20n+edge} 0 {s3-300n} 0 {s3-300n+edge} {vdd}
++ {hold3+20n} {vdd} {hold3+20n+edge} 0 {s4-300n} 0 {s4-300n+edge} {vdd}
++ {hold4+20n} {vdd} {hold4+20n+edge} 0 {s5-300n} 0 {s5-300n+edge} {vdd}
++ {hold5+20n} {vdd} {hold5+20n+edge} 0)
 vaz1b az1b_d 0 pwl(0 0
-+ {hold1+40n} 0 {hold1+40n+edge} {vdd} {s2-300n} {vdd} {s2-300n+edge} 0
-+ {hold2+40n} 0 {hold2+40n+edge} {vdd} {s3-300n} {vdd} {s3-300n+edge} 0
-+ {hold3+40n} 0 {hold3+40n+edge} {vdd} {s4-300n} {vdd} {s4-300n+edge} 0
-+ {hold4+40n} 0 {hold4+40n+edge} {vdd} {s5-300n} {vdd} {s5-300n+edge} 0
-+ {hold5+40n} 0 {hold5+40n+edge} {vdd})
++ {hold1+20n} 0 {hold1+20n+edge} {vdd} {s2-300n} {vdd} {s2-300n+edge} 0
++ {hold2+20n} 0 {hold2+20n+edge} {vdd} {s3-300n} {vdd} {s3-300n+edge} 0
++ {hold3+20n} 0 {hold3+20n+edge} {vdd} {s4-300n} {vdd} {s4-300n+edge} 0
++ {hold4+20n} 0 {hold4+20n+edge} {vdd} {s5-300n} {vdd} {s5-300n+edge} 0
++ {hold5+20n} 0 {hold5+20n+edge} {vdd})
 raz2 az2_d az2 100
 raz2b az2b_d az2_b 100
 raz1 az1_d az1 100
