@@ -34,6 +34,7 @@ $(VENV)/.done: requirements.txt
 -include crossings.mk
 -include flow.mk
 -include model.mk
+-include array_logic.mk
 
 # the column at the typical corner: CDS codes of the eightfold run
 sim: all venv

@@ -56,7 +56,7 @@ build/logic/array_column.spice: build/logic/array_column.syn.v scripts/netlist_t
 	python3 scripts/netlist_to_spice.py $< $(ARRAY_HD_SPICE) $@ --ports CLK RST_N CMP DIR EN CLR \
 		FLAG_CLK LOAD_CLK TOK_CLK TOK_IN TOK BUS_OUT
 
-# The bench (512 columns, about three minutes) and the reset test of the column and the array on
+# The bench (512 columns, about 90 s) and the reset test of the column and the array on
 # the RTL and the gates. Each script exits 0 once it has its figure, so the target reads it.
 array-logic-bench:
 	@mkdir -p build/logic

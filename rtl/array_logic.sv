@@ -7,7 +7,7 @@
 // The columns run on one gated clock that stops when the array sleeps with nothing to read, and
 // opens with START or with the wake, well before the first window.
 module array_logic #(
-    parameter int N = 512,
+    parameter int N = 512,         // columns, at least two
     parameter int GROUP = 16       // token stages a clock gate
 ) (
     input  wire         CLK,

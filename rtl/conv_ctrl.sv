@@ -29,6 +29,7 @@ module conv_ctrl (
 );
   typedef enum logic [3:0] {
     IDLE    = 4'd0,
+    WAKE0   = 4'd11,  // awake, auto-zero switches still open
     WAKE    = 4'd1,   // auto-zero, ramp source into the reset switch
     PRERAMP = 4'd2,   // ramp rises 16 counts above its start
     HOLD_A  = 4'd3,   // both auto-zero switches open
@@ -48,7 +49,8 @@ module conv_ctrl (
   logic [10:0] last_count;
   always_comb
     case (phase)
-      WAKE:    last_count = 11'd11;
+      WAKE0:   last_count = 11'd15;
+      WAKE:    last_count = 11'd3;
       PRERAMP: last_count = 11'd15;
       HOLD_A:  last_count = 11'd1;
       HOLD_B:  last_count = 11'd5;
@@ -87,7 +89,8 @@ module conv_ctrl (
   phase_t phase_next;
   always_comb
     case (phase)
-      IDLE:    if (START) phase_next = WAKE; else phase_next = IDLE;
+      IDLE:    if (START) phase_next = WAKE0; else phase_next = IDLE;
+      WAKE0:   phase_next = WAKE;
       WAKE:    phase_next = PRERAMP;
       PRERAMP: phase_next = HOLD_A;
       HOLD_A:  phase_next = HOLD_B;
@@ -131,7 +134,10 @@ module conv_ctrl (
     end else begin
       phase    <= phase_next;
       SLEEP    <= asleep;
-      // Both auto-zero switches open on one edge. With G2's open first, the G1 loop stayed closed
+      // The auto-zero switches close 16 counts after wake-up. The tail bias NB comes up from its
+      // sleep clamp in about 150 ns at ss_cold, more slowly than VDDV, so D1 and OUT1 first
+      // overshoot towards VDDV; with the switches closed at once G1 and G2 followed them, were still
+      // settling through the pre-ramp and pulled RAMP down through Cramp. Both open on one edge. With G2's open first, the G1 loop stayed closed
       // while OUT1 moved with G2's switch charge, and G1 stored 2.5 mV of that move.
       AZ1      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);
       AZ2      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);
@@ -141,7 +147,7 @@ module conv_ctrl (
       // at ss_cold to fall back before the signal window opens.
       RAMP_EN  <= !asleep && phase_next != HOLD_A && phase_next != HOLD_B
                   && phase_next != TX_ON && phase_next != TX_OFF;
-      RAMP_RST <= phase_next == IDLE || phase_next == WAKE || phase_next == RAMPRST
+      RAMP_RST <= phase_next == IDLE || phase_next == WAKE0 || phase_next == WAKE || phase_next == RAMPRST
                   || phase_next == TX_ON || phase_next == TX_OFF || phase_next == SIGRST;
       TX       <= phase_next == TX_ON;
       EN       <= phase_next == RCONV || phase_next == SCONV;

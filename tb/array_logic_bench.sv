@@ -401,7 +401,7 @@ module array_logic_bench #(
   // ---------------------------------------------------------------------------------------------
   // the run
 
-  int k_low, k_high, k_full, row_ovr;
+  int k_low, k_high, k_rst, k_full, row_ovr;
   longint period;
 
   initial begin
@@ -419,11 +419,13 @@ module array_logic_bench #(
     check_quiet(20, "after reset, SLEEP_EN high");
 
     // --- x8, START raised at every DONE: BUSY paces rows 0 to 3 --------------------------------
-    // Row 0 has three columns that never decide: CMP held low (never rises), CMP held high
-    // (never armed), and a step beyond full scale.
+    // Row 0 has four columns that never decide in a window: CMP held low (never rises), CMP
+    // held high (never armed), CMP held high through the reset window only, and a step beyond
+    // full scale.
     sleep_en = 1'b0;
     k_low = N / 3;
     k_high = N / 2 + 1;
+    k_rst = N / 4;
     k_full = N - 1;
     draw_levels(1'b1);
     v_reset[k_full] = 1.8;
@@ -433,17 +435,25 @@ module array_logic_bench #(
     force_val[k_low] = 1'b0;
     force_en[k_high] = 1'b1;
     force_val[k_high] = 1'b1;
+    force_en[k_rst] = 1'b1;
+    force_val[k_rst] = 1'b1;
     pixel_reset();
     row_ovr = rows_done;
     start_at.delete();
     request(1'b1);
+    fork begin
+      @(negedge dut.EN);
+      @(negedge clk);
+      force_en[k_rst] = 1'b0;
+    end join_none
     for (int k = 1; k < 4; k++) begin
       wait_done($sformatf("x8 paced row %0d", k - 1));
       force_en = '0;
       next_row(1'b1);
     end
     check(exp_ovr[row_ovr % RING][k_low] && exp_ovr[row_ovr % RING][k_high]
-          && exp_ovr[row_ovr % RING][k_full], "the stop rule gives OVR to the three columns");
+          && exp_ovr[row_ovr % RING][k_rst] && exp_ovr[row_ovr % RING][k_full],
+          "the stop rule gives OVR to the four columns");
     // the second START follows the first row's load; from the third on the readout paces them
     for (int k = 1; k < start_at.size(); k++) begin
       period = start_at[k] - start_at[k - 1];
@@ -461,8 +471,8 @@ module array_logic_bench #(
     // --- sleep and wake during a readout -------------------------------------------------------
     // SLEEP_EN rises while row 3 is read; START wakes the array for row 4 while row 3 is read
     wait_done("x8 paced row 3");
-    check(rows_read > row_ovr && ovr_words[row_ovr % RING] == 3, $sformatf(
-          "row 0: %0d OVR words on the bus, want 3", ovr_words[row_ovr % RING]));
+    check(rows_read > row_ovr && ovr_words[row_ovr % RING] == 4, $sformatf(
+          "row 0: %0d OVR words on the bus, want 4", ovr_words[row_ovr % RING]));
     wait_word(rows_done - 1, N / 5, "row 3");
     sleep_en = 1'b1;
     repeat (2) @(negedge clk);

@@ -14,14 +14,14 @@ module logic_bench;
   localparam real LSB_X1 = 0.78125e-3;      // pixel step of one code, nominal slope
   localparam real LSB_X8 = 6.25e-3;         // and with X8: a code is eight nominal LSB
   localparam int L_RST = 64, L_SIG_X1 = 1248, L_SIG_X8 = 200;
-  localparam int CONV_COUNTS = 138;         // START edge to the signal window, in counts
-  // limits in clocks: a conversion is 1386 counts at most; the run takes about 120 000
+  localparam int CONV_COUNTS = 146;         // START edge to the signal window, in counts
+  // limits in clocks: a conversion is 1394 counts at most; the run takes about 120 000
   localparam int CONV_LIMIT = 1600;
   localparam longint RUN_LIMIT = 400000;
 
   // conv_ctrl's phase codes, as the bench reads dut.logic_.ctrl.phase
   localparam int IDLE = 0, WAKE = 1, PRERAMP = 2, HOLD_A = 3, HOLD_B = 4, RAMPRST = 5,
-                 RCONV = 6, TX_ON = 7, TX_OFF = 8, SCONV = 9, SIGRST = 10;
+                 RCONV = 6, TX_ON = 7, TX_OFF = 8, SCONV = 9, SIGRST = 10, WAKE0 = 11;
 
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, sleep_en = 1'b1, x8 = 1'b0, pix_rst = 1'b0;
   real v_reset = 1.5, v_signal = 1.5;
@@ -69,7 +69,8 @@ module logic_bench;
 
   function automatic int phase_len(input int p, input bit m_x8);
     case (p)
-      WAKE:    phase_len = 12;
+      WAKE0:   phase_len = 16;
+      WAKE:    phase_len = 4;
       PRERAMP: phase_len = 16;
       HOLD_A:  phase_len = 2;
       HOLD_B:  phase_len = 6;
@@ -85,7 +86,8 @@ module logic_bench;
 
   function automatic int phase_after(input int p);
     case (p)
-      IDLE:    phase_after = WAKE;
+      IDLE:    phase_after = WAKE0;
+      WAKE0:   phase_after = WAKE;
       WAKE:    phase_after = PRERAMP;
       PRERAMP: phase_after = HOLD_A;
       HOLD_A:  phase_after = HOLD_B;
@@ -102,6 +104,7 @@ module logic_bench;
   function automatic string phase_name(input int p);
     case (p)
       IDLE: phase_name = "IDLE";       WAKE: phase_name = "WAKE";     PRERAMP: phase_name = "PRERAMP";
+      WAKE0: phase_name = "WAKE0";
       HOLD_A: phase_name = "HOLD_A";   HOLD_B: phase_name = "HOLD_B"; RAMPRST: phase_name = "RAMPRST";
       RCONV: phase_name = "RCONV";     TX_ON: phase_name = "TX_ON";   TX_OFF: phase_name = "TX_OFF";
       SIGRST: phase_name = "SIGRST";   SCONV: phase_name = "SCONV";
@@ -116,6 +119,7 @@ module logic_bench;
   function automatic logic [5:0] phase_outputs(input int p, input logic asleep);
     case (p)
       IDLE:    phase_outputs = asleep ? 6'b000100 : 6'b111100;
+      WAKE0:   phase_outputs = 6'b001100;
       WAKE:    phase_outputs = 6'b111100;
       PRERAMP: phase_outputs = 6'b111000;
       HOLD_A:  phase_outputs = 6'b000000;

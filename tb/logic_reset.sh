@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# Reset test of the column's logic in Icarus (tb/logic_reset.sv), on the RTL and on the
-# gate-level netlists that `make synth` writes (build/logic/column_counter.syn.v and
-# build/logic/conv_ctrl.syn.v, under rtl/column_logic.sv as the top, with the kit's cell models
-# primitives.v and sky130_fd_sc_hd.v, functional, with a unit delay of 1 ns). Compiles and runs
+# Reset test of the column's logic and the array's (eight columns) in Icarus (tb/logic_reset.sv),
+# on the RTL and on the gate-level netlists that `make synth` writes (build/logic/column_counter.syn.v
+# and build/logic/conv_ctrl.syn.v under rtl/column_logic.sv as the top, and
+# build/logic/array_logic.syn.v, with the kit's cell models primitives.v and sky130_fd_sc_hd.v,
+# functional, with a unit delay of 1 ns). Compiles and runs
 # into the folder given, or else $SIGNOFF_DIR; prints each unknown output that either run saw and
 # then "unknown_outputs = N", the total over both. Exits non-zero when a netlist or the kit's
 # models are missing, a netlist is older than what it is synthesised from, a compile or a run
@@ -25,9 +26,11 @@ fail() {
   exit 1
 }
 
-rtl=(rtl/clock_gate.sv rtl/column_counter.sv rtl/conv_ctrl.sv rtl/column_logic.sv)
+rtl=(rtl/clock_gate.sv rtl/column_counter.sv rtl/conv_ctrl.sv rtl/column_logic.sv
+     rtl/array_column.sv rtl/array_logic.sv)
 counter_syn=build/logic/column_counter.syn.v
 ctrl_syn=build/logic/conv_ctrl.syn.v
+array_syn=build/logic/array_logic.syn.v
 kit=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # the netlists are make synth's; a stale one would test old logic
@@ -37,6 +40,15 @@ for f in "$counter_syn" "$ctrl_syn"; do
     [[ $f -nt $src ]] || fail "$f is older than $src: run make synth"
   done
 done
+# the array's synthesis script is in array_logic.mk
+[[ -s $array_syn ]] || fail "$array_syn missing: run make synth"
+for src in array_logic.mk rtl/clock_gate.sv rtl/column_counter.sv rtl/conv_ctrl.sv \
+           rtl/array_column.sv rtl/array_logic.sv; do
+  [[ $array_syn -nt $src ]] || fail "$array_syn is older than $src: run make synth"
+done
+(( $(grep -c '^module array_logic(' "$array_syn") == 1 )) && grep -qF '\CMP[7] ' "$array_syn" \
+  && ! grep -qF '\CMP[8] ' "$array_syn" \
+  || fail "$array_syn: want one flat 'module array_logic(' of eight columns"
 [[ -n ${PDK_ROOT:-} && -s $kit/primitives.v && -s $kit/sky130_fd_sc_hd.v ]] \
   || fail "the kit's cell models are not in \$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -59,8 +71,9 @@ compile() {
     || { cat "$out/logic_reset_$view.compile.log" >&2; fail "compile of the $view view failed"; }
 }
 compile rtl -Wall "${rtl[@]}" tb/logic_reset.sv
-compile gates -DFUNCTIONAL -DUNIT_DELAY=#1 "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" \
-  "$renamed" tb/column_counter_syn_ports.sv "$ctrl_syn" rtl/column_logic.sv tb/logic_reset.sv
+compile gates -DFUNCTIONAL -DUNIT_DELAY=#1 -DARRAY_GATES "$kit/primitives.v" \
+  "$kit/sky130_fd_sc_hd.v" "$renamed" tb/column_counter_syn_ports.sv "$ctrl_syn" \
+  rtl/column_logic.sv "$array_syn" tb/logic_reset.sv
 
 total=0
 for view in rtl gates; do

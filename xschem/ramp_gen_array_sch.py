@@ -8,7 +8,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__fi
 # design values
 N_BRANCH = 8                 # branch 1 always to RAMP_INT or the dump, 2-8 only in x8
 N_DIODE = 2                  # diode units: IB_RAMP = 2 x the x1 current
-RU_L = 54.0                  # degeneration, um of 1.41 um poly: 11.7 kohm, 0.7 V at 60 uA
+RU_L = 54.0                  # degeneration, um of 1.41 um poly: 12.6 kohm, 0.76 V at 60 uA
 M1_W, M1_L = 160.0, 2.0     # mirror unit: wide for gm R of about 5, which cuts its 1/f
 M2_W, M2_L = 40.0, 0.5       # cascode
 SW_W, SW_L = 20.0, 0.5       # steering switch
@@ -87,7 +87,7 @@ mos("pfeth", "MDS", "XDR", "SL_H", "XD", "VDDH", N_DIODE * SW_W, SW_L,
     "replica of the steering switch at %dx the current, off in sleep" % N_DIODE)
 mos("pfeth", "MD2", "D", "G2", "XDR", "XDR", N_DIODE * M2_W, M2_L,
     "cascode replica at %dx the current, body on source" % N_DIODE)
-res("RLS", "D", "G2", RLS_L, "level shift, 0.32 V at 120 uA: mirror Vsd 0.45 V at ss_cold, pin 0.43 V")
+res("RLS", "D", "G2", RLS_L, "level shift: mirror Vsd 0.36 V against Vdsat 0.16 V at ss_cold, IB_RAMP pin 0.59 V")
 mos("nfeth", "MC1", "G2", "SLB_H", "CUT", "VSSA", CUT_W, 0.5, "bias pin cut, first of two stacked")
 mos("nfeth", "MC2", "CUT", "SLB_H", "IB_RAMP", "VSSA", CUT_W, 0.5, "bias pin cut, second of two stacked")
 
@@ -105,8 +105,8 @@ for k in range(1, N_BRANCH + 1):
     grp = "1" if k == 1 else "8"
     gc = "G2" if k == 1 else "G2X"
     s, xo, xr, xu = "S%d" % k, "XO%d" % k, "XR%d" % k, "XU%d" % k
-    res("RU%d" % k, "VDDH", s, RU_L, "11.7 kohm, 0.7 V at 60 uA: white noise near 4kT/R, 1/f of M1 cut by (1+gm R)^2")
-    mos("pfeth", "M1_%d" % k, xo, "D", s, s, M1_W, M1_L, "mirror unit, body on source")
+    res("RU%d" % k, "VDDH", s, RU_L, "0.76 V at 60 uA: white noise near 4kT/R, 1/f of M1 cut by (1+gm R)^2")
+    mos("pfeth", "M1_%d" % k, xo, "D", s, s, M1_W, M1_L, "mirror unit, body on source, equal to a diode unit")
     mos("pfeth", "MSR%d" % k, xr, "R%sG" % grp, xo, "VDDH", SW_W, SW_L, "steers to RAMP_INT, behind the cascode")
     mos("pfeth", "MSD%d" % k, xu, "D%sG" % grp, xo, "VDDH", SW_W, SW_L, "steers to the dump, source never stops")
     mos("pfeth", "M2R%d" % k, "RAMP_INT", gc, xr, xr, M2_W, M2_L, "cascode to RAMP_INT, body on source")
@@ -114,7 +114,7 @@ for k in range(1, N_BRANCH + 1):
 
 # reset and integrating capacitor
 mos("nfeth", "MR", "RAMP_INT", "RG", "VSSA", "VSSA", MR_W, 0.5,
-    "about 7 ohm at ss_cold: tau 6 ns on C_int, 80 ns settle 1e-5", nf=MR_NF)
+    "11 to 13 ohm with a VDDH gate: tau under 10 ns, a 100 mV pre-ramp settles to 30 uV in 80 ns", nf=MR_NF)
 devices.append(("mim", "CI", dict(W=CI_W, L=CI_L, MF=CI_MF), dict(c0="RAMP_INT", c1="VSSA"),
                 "C_int, 522 units: 776 pF, trimmed for 78.1 mV/us at tt with the 1 pF buffer load"))
 
