@@ -10,7 +10,7 @@ ACTIVATE := source $(VENV)/bin/activate
 
 .PHONY: all netlist logic synth sim signoff test venv clean
 
-all: netlist logic synth layout
+all: netlist logic synth layout array
 
 # schematics
 netlist: $(NETLISTS)
@@ -35,6 +35,7 @@ $(VENV)/.done: requirements.txt
 -include flow.mk
 -include model.mk
 -include array_logic.mk
+-include array.mk
 
 # the column at the typical corner: CDS codes of the eightfold run
 sim: all venv

@@ -1,6 +1,6 @@
 column_x8: five CDS conversions with the eightfold ramp, then one at nominal slope
 * Conversion k starts on the clock edge at 0.3 + 4k us (x8) and at 20.3 us (nominal). The
-* pixel's reset level is set 0.3 us ahead and its signal step falls at the TX edge, 108 counts
+* pixel's reset level is set 0.3 us ahead and its signal step falls at the TX edge, 128 counts
 * after the start. Reset levels 1.2 to 1.8 V, steps 0.78 to 0.05 V, so the pixel reaches 0.42 V.
 
 .param vdd=1.8 vdd_pix=3.3
@@ -32,12 +32,12 @@ Xcolumn vdda 0 ib_cmp ib_ramp pix ramp x8_r ramp_en ramp_rst az1 az1_b az2 az2_b
 Xpixel pix fd vdd_pix 0 bench_pixel
 Rfd fd_src fd 1k
 Vfd fd_src 0 pwl(0 1.085
-+ 1.385u 1.085 1.395u 0.232 4.0u 0.232 4.01u 1.249
-+ 5.385u 1.249 5.395u 0.593 8.0u 0.593 8.01u 1.414
-+ 9.385u 1.414 9.395u 0.976 12.0u 0.976 12.01u 1.578
-+ 13.385u 1.578 13.395u 1.359 16.0u 1.359 16.01u 1.742
-+ 17.385u 1.742 17.395u 1.687 20.0u 1.687 20.01u 1.414
-+ 21.385u 1.414 21.395u 0.594)
++ 1.585u 1.085 1.595u 0.232 4.0u 0.232 4.01u 1.249
++ 5.585u 1.249 5.595u 0.593 8.0u 0.593 8.01u 1.414
++ 9.585u 1.414 9.595u 0.976 12.0u 0.976 12.01u 1.578
++ 13.585u 1.578 13.595u 1.359 16.0u 1.359 16.01u 1.742
++ 17.585u 1.742 17.595u 1.687 20.0u 1.687 20.01u 1.414
++ 21.585u 1.414 21.595u 0.594)
 
 .save v(xcolumn.xcmp.g2) v(clk) v(ramp_rst) v(cmp) v(pix) v(ramp) v(done) v(ovr) v(tx) v(az1) v(x8_r)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11)

@@ -1,6 +1,6 @@
 comp_delay: comparator delay in both windows of six nominal-slope conversions
 * Conversion k starts on the clock edge at 0.3 + 14.2k us. The pixel's reset level is set 0.3 us
-* ahead and its signal step falls at the TX edge, 108 counts after the start: PIX about
+* ahead and its signal step falls at the TX edge, 128 counts after the start: PIX about
 * 1.2/0.4, 1.35/0.75, 1.5/1.1, 1.65/1.45, 1.8/1.75 and 1.5/1.5 V, so the decisions span the whole
 * pixel range, from a full-scale step to none.
 
@@ -31,11 +31,11 @@ Xcolumn vdda 0 ib_cmp ib_ramp pix ramp x8_r ramp_en ramp_rst az1 az1_b az2 az2_b
 Xpixel pix fd vdd_pix 0 bench_pixel
 Rfd fd_src fd 1k
 Vfd fd_src 0 pwl(0 1.085
-+ 1.385u 1.085 1.395u 0.210 14.2u 0.210 14.21u 1.249
-+ 15.585u 1.249 15.595u 0.593 28.4u 0.593 28.41u 1.414
-+ 29.785u 1.414 29.795u 0.976 42.6u 0.976 42.61u 1.578
-+ 43.985u 1.578 43.995u 1.359 56.8u 1.359 56.81u 1.742
-+ 58.185u 1.742 58.195u 1.687 71.0u 1.687 71.01u 1.414)
++ 1.585u 1.085 1.595u 0.210 14.2u 0.210 14.21u 1.249
++ 15.785u 1.249 15.795u 0.593 28.4u 0.593 28.41u 1.414
++ 29.985u 1.414 29.995u 0.976 42.6u 0.976 42.61u 1.578
++ 44.185u 1.578 44.195u 1.359 56.8u 1.359 56.81u 1.742
++ 58.385u 1.742 58.395u 1.687 71.0u 1.687 71.01u 1.414)
 
 .save v(ramp_rst) v(az2) v(cmp) v(pix) v(ramp) v(xcolumn.xcmp.g1) v(xcolumn.xcmp.g2) v(done)
 

@@ -80,6 +80,8 @@ let p_counter_uw = p_counter * 1e6
 let p_bias_uw = p_bias * 1e6
 let p_column_uw = p_analog_uw + p_counter_uw + p_bias_uw
 let p_ctrl_uw = p_control * 1e6
-print p_analog_uw p_bias_uw p_counter_uw p_column_uw p_ctrl_uw
+* the column as column_logic delivers it, with its own conversion control
+let p_column_delivered_uw = p_column_uw + p_ctrl_uw
+print p_analog_uw p_bias_uw p_counter_uw p_column_uw p_ctrl_uw p_column_delivered_uw
 .endc
 .end

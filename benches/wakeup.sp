@@ -54,7 +54,7 @@ Xpixel_a a_pix a_fd vdd_pix 0 bench_pixel
 Xpixel_b b_pix b_fd vdd_pix 0 bench_pixel
 Rfd_a fd_src a_fd 1k
 Rfd_b fd_src b_fd 1k
-Vfd fd_src 0 pwl(0 1.414 6.385u 1.414 6.395u 0.594)
+Vfd fd_src 0 pwl(0 1.414 6.585u 1.414 6.595u 0.594)
 
 .save v(xa.xcmp.g1) v(xa.xcmp.g2) v(xb.xcmp.g1) v(xb.xcmp.g2) v(xa.xcmp.vddv)
 .save v(clk) v(a_sleep) v(a_ramp_rst) v(a_cmp) v(a_pix) v(a_ramp) v(a_done) v(a_ovr)

@@ -50,7 +50,7 @@ module conv_ctrl (
   always_comb
     case (phase)
       WAKE0:   last_count = 11'd15;
-      WAKE:    last_count = 11'd3;
+      WAKE:    last_count = 11'd15;
       PRERAMP: last_count = 11'd15;
       HOLD_A:  last_count = 11'd1;
       HOLD_B:  last_count = 11'd5;
@@ -134,10 +134,12 @@ module conv_ctrl (
     end else begin
       phase    <= phase_next;
       SLEEP    <= asleep;
-      // The auto-zero switches close 16 counts after wake-up. The tail bias NB comes up from its
-      // sleep clamp in about 150 ns at ss_cold, more slowly than VDDV, so D1 and OUT1 first
-      // overshoot towards VDDV; with the switches closed at once G1 and G2 followed them, were still
-      // settling through the pre-ramp and pulled RAMP down through Cramp. Both open on one edge. With G2's open first, the G1 loop stayed closed
+      // The auto-zero switches close 16 counts after wake-up and 16 before the pre-ramp. The tail
+      // bias NB comes up from its sleep clamp in about 150 ns at ss_cold, more slowly than VDDV,
+      // so D1 and OUT1 first overshoot towards VDDV; with the switches closed at once G1 and G2
+      // followed them. From their sleep levels (180 mV below the auto-zero level at tt, 33 mV above
+      // at ss_cold) they then need about 150 ns to settle, and any settling left in the pre-ramp
+      // moves RAMP through Cramp. Both switches open on one edge. With G2's open first, the G1 loop stayed closed
       // while OUT1 moved with G2's switch charge, and G1 stored 2.5 mV of that move.
       AZ1      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);
       AZ2      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);

@@ -22,10 +22,10 @@ class BundleError(Exception):
 
 
 def logical_lines(text):
-    """SPICE lines with '+' continuations joined and comments dropped."""
+    """SPICE lines with '+' continuations joined and comments, whole-line and after $, dropped."""
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = raw.split("$", 1)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):

@@ -73,8 +73,8 @@ module column_logic_tb;
   always @(posedge ramp_rst) t_rst_rise.push_back(cycle - t0);
   always @(posedge dut.ctrl.EN) t_en_rise.push_back(cycle - t0);
   always @(negedge dut.ctrl.EN) t_en_fall.push_back(cycle - t0);
-  always @(negedge az2) if (t_az2_fall < 0 && cycle - t0 > 20) t_az2_fall = cycle - t0;
-  always @(negedge az1) if (t_az1_fall < 0 && cycle - t0 > 20) t_az1_fall = cycle - t0;
+  always @(negedge az2) if (t_az2_fall < 0 && cycle - t0 > 32) t_az2_fall = cycle - t0;
+  always @(negedge az1) if (t_az1_fall < 0 && cycle - t0 > 32) t_az1_fall = cycle - t0;
   always @(negedge ramp_en) t_ramp_en_fall.push_back(cycle - t0);
   always @(posedge ramp_en) if (cycle - t0 > 2) t_ramp_en_rise.push_back(cycle - t0);
   always @(posedge tx) if (t_tx_rise < 0) t_tx_rise = cycle - t0;
@@ -108,32 +108,32 @@ module column_logic_tb;
   task automatic check_sequence(input bit mode_x8, input bit from_sleep);
     int sig_len = mode_x8 ? 200 : 1248;
     check(!from_sleep || t_sleep_fall == 1, $sformatf("SLEEP falls at %0d, want 1", t_sleep_fall));
-    // wake 20 from count 1 (switches open for its first 16): ramp reset released at 21, hold at 37,
-    // AZ2 and AZ1 at 37
+    // wake 32 from count 1 (switches open for its first 16): ramp reset released at 33, hold at 49,
+    // AZ2 and AZ1 at 49
     check(t_rst_fall.size() == 3, "three RAMP_RST releases");
-    check(t_rst_fall[0] == 21, $sformatf("PRE-RAMP at %0d, want 21", t_rst_fall[0]));
+    check(t_rst_fall[0] == 33, $sformatf("PRE-RAMP at %0d, want 33", t_rst_fall[0]));
     // a third fall comes at DONE when the column goes back to sleep
     check(t_ramp_en_fall.size() == (from_sleep ? 3 : 2) && t_ramp_en_rise.size() == 2,
           $sformatf("two ramp holds, %0d falls and %0d rises", t_ramp_en_fall.size(), t_ramp_en_rise.size()));
-    check(t_ramp_en_fall[0] == 37, $sformatf("HOLD at %0d, want 37", t_ramp_en_fall[0]));
-    check(t_az2_fall == 37, $sformatf("AZ2 falls at %0d, want 37", t_az2_fall));
-    check(t_az1_fall == 37, $sformatf("AZ1 falls at %0d, want 37", t_az1_fall));
-    check(t_ramp_en_rise[0] == 45 && t_rst_rise[0] == 45,
-          $sformatf("RESET-RAMP at %0d/%0d, want 45", t_ramp_en_rise[0], t_rst_rise[0]));
-    check(t_rst_fall[1] == 53 && t_en_rise[0] == 53,
-          $sformatf("reset window opens at %0d/%0d, want 53", t_rst_fall[1], t_en_rise[0]));
+    check(t_ramp_en_fall[0] == 49, $sformatf("HOLD at %0d, want 49", t_ramp_en_fall[0]));
+    check(t_az2_fall == 49, $sformatf("AZ2 falls at %0d, want 49", t_az2_fall));
+    check(t_az1_fall == 49, $sformatf("AZ1 falls at %0d, want 49", t_az1_fall));
+    check(t_ramp_en_rise[0] == 57 && t_rst_rise[0] == 57,
+          $sformatf("RESET-RAMP at %0d/%0d, want 57", t_ramp_en_rise[0], t_rst_rise[0]));
+    check(t_rst_fall[1] == 65 && t_en_rise[0] == 65,
+          $sformatf("reset window opens at %0d/%0d, want 65", t_rst_fall[1], t_en_rise[0]));
     check(t_en_fall[0] - t_en_rise[0] == 64,
           $sformatf("reset window %0d counts, want 64", t_en_fall[0] - t_en_rise[0]));
     // the source runs into the reset switch for 8 counts before the signal ramp, as before the reset ramp
-    check(t_tx_rise == 117 && t_tx_fall == 127 && t_ramp_en_fall[1] == 117,
-          $sformatf("TX %0d..%0d, ramp held at %0d, want 117..119", t_tx_rise, t_tx_fall, t_ramp_en_fall[1]));
-    check(t_rst_rise[1] == 117 && t_ramp_en_rise[1] == 139,
-          $sformatf("ramp reset at %0d, source on at %0d, want 117 and 139", t_rst_rise[1], t_ramp_en_rise[1]));
-    check(t_rst_fall[2] == 147 && t_en_rise[1] == 147,
-          $sformatf("signal window opens at %0d/%0d, want 147", t_rst_fall[2], t_en_rise[1]));
+    check(t_tx_rise == 129 && t_tx_fall == 139 && t_ramp_en_fall[1] == 129,
+          $sformatf("TX %0d..%0d, ramp held at %0d, want 129..139", t_tx_rise, t_tx_fall, t_ramp_en_fall[1]));
+    check(t_rst_rise[1] == 129 && t_ramp_en_rise[1] == 151,
+          $sformatf("ramp reset at %0d, source on at %0d, want 129 and 151", t_rst_rise[1], t_ramp_en_rise[1]));
+    check(t_rst_fall[2] == 159 && t_en_rise[1] == 159,
+          $sformatf("signal window opens at %0d/%0d, want 159", t_rst_fall[2], t_en_rise[1]));
     check(t_en_fall[1] - t_en_rise[1] == sig_len,
           $sformatf("signal window %0d counts, want %0d", t_en_fall[1] - t_en_rise[1], sig_len));
-    check(t_done_rise == 147 + sig_len, $sformatf("DONE at %0d", t_done_rise));
+    check(t_done_rise == 159 + sig_len, $sformatf("DONE at %0d", t_done_rise));
   endtask
 
   // outputs defined and complementary

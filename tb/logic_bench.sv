@@ -14,8 +14,8 @@ module logic_bench;
   localparam real LSB_X1 = 0.78125e-3;      // pixel step of one code, nominal slope
   localparam real LSB_X8 = 6.25e-3;         // and with X8: a code is eight nominal LSB
   localparam int L_RST = 64, L_SIG_X1 = 1248, L_SIG_X8 = 200;
-  localparam int CONV_COUNTS = 146;         // START edge to the signal window, in counts
-  // limits in clocks: a conversion is 1394 counts at most; the run takes about 120 000
+  localparam int CONV_COUNTS = 158;         // START edge to the signal window, in counts
+  // limits in clocks: a conversion is 1406 counts at most; the run takes about 120 000
   localparam int CONV_LIMIT = 1600;
   localparam longint RUN_LIMIT = 400000;
 
@@ -70,7 +70,7 @@ module logic_bench;
   function automatic int phase_len(input int p, input bit m_x8);
     case (p)
       WAKE0:   phase_len = 16;
-      WAKE:    phase_len = 4;
+      WAKE:    phase_len = 16;
       PRERAMP: phase_len = 16;
       HOLD_A:  phase_len = 2;
       HOLD_B:  phase_len = 6;

@@ -85,3 +85,95 @@ def two_columns(path, drop=0.75, woken_offset=0, sleep_until=50e-9, woken_reset_
             sleep = VDD if float(a[0]) < sleep_until else 0.0
             out.write(" ".join(a[:2] + [f"{sleep:.3e}"] + a[2:] + b[2:]) + "\n")
     return codes[0]
+
+
+BUS_BITS = 12
+
+
+def array_run(path, steps_by_row, columns=4, lines=None, slope=0.625e6, pixel_reset=1.5, line_start=0.2,
+              reset_counts=12.3, delay=3.7e-9, code_offsets=None, overrange=(), start_offsets=None, missing_word=None):
+    """Write an array run, a row of pixel drops (volts, one a column) per conversion; return the true codes by row.
+
+    Clock of 10 ns sampled every 1 ns, edges exactly on the samples. Each row, from clock b: the reset window
+    opens on edge b + 5 for 40 counts, the pixels drop on b + 50, the signal window opens on b + 55 for 80
+    counts, DONE rises on b + 140, and from b + 141 BUS_VALID is high one clock a column, column 0 first.
+    Decisions fall reset_counts counts plus delay into the reset window, and as far into the signal window
+    plus the drop over the slope. lines: line node of each column (default one each).
+    code_offsets: {column: counts} added to that column's word on the bus in every row.
+    overrange: (row, column) pairs with BUS_OVR set. missing_word: (row, column) left off the bus.
+    start_offsets: {column: lsb} by which the column's line node sits higher from the close of the reset
+    window through the signal window.
+    """
+    lines = list(range(columns)) if lines is None else list(lines)
+    assert len(lines) == columns and all(len(row) == columns for row in steps_by_row)
+    samples, step = 10, PERIOD / 10
+    row_clocks = 150 + columns
+    clocks = 5 + row_clocks * len(steps_by_row) + 5
+    index = np.arange(clocks * samples + 1)
+    time = index * step
+    phase = index % samples
+    clock = np.where(phase < 5, VDD, 0.0)
+    clock[(phase == 0) | (phase == 5)] = VDD / 2
+    lsb = slope * PERIOD
+    node_offset = {node: 0.0 for node in lines}
+    for column, offset in (start_offsets or {}).items():
+        node_offset[lines[column]] += offset * lsb
+    ramp_rst = np.full_like(time, VDD)
+    done = np.zeros_like(time)
+    line = {node: np.full_like(time, line_start) for node in node_offset}
+    cmp = np.zeros((columns, len(time)))
+    pix = np.full((columns, len(time)), float(pixel_reset))
+    bus = np.zeros((BUS_BITS, len(time)))
+    bus_valid = np.zeros_like(time)
+    bus_ovr = np.zeros_like(time)
+
+    def held(clock_from, clock_to):
+        """Samples from just after edge clock_from to edge clock_to."""
+        return (index > clock_from * samples) & (index <= clock_to * samples)
+
+    codes = []
+    for row, steps in enumerate(steps_by_row):
+        base = 5 + row_clocks * row
+        windows = [(base + 5, base + 45), (base + 55, base + 135)]
+        for opens, closes in windows:
+            ramp_rst -= edge(time, opens * PERIOD, 2 * step) - edge(time, closes * PERIOD, 2 * step)
+        for node, offset in node_offset.items():
+            line[node][(index >= windows[0][1] * samples) & (index < windows[1][1] * samples)] += offset
+            for opens, closes in windows:
+                inside = (index >= opens * samples) & (index < closes * samples)
+                line[node][inside] += slope * (index[inside] - opens * samples) * step
+        done += edge(time, (base + 140) * PERIOD, 2 * step) - edge(time, (base + 143) * PERIOD, 2 * step)
+        found = []
+        for column, drop in enumerate(steps):
+            pix[column] -= edge(time, (base + 50) * PERIOD, 5 * step, drop)
+            pix[column] += edge(time, (base + 145 + columns) * PERIOD, 5 * step, drop)
+            into = reset_counts * PERIOD + delay
+            decisions = [windows[0][0] * PERIOD + into, windows[1][0] * PERIOD + into + drop / slope]
+            counted = []
+            for (opens, closes), decision in zip(windows, decisions):
+                assert opens * PERIOD < decision < (closes - 1) * PERIOD, "decision outside its window"
+                # a 2 ns edge that crosses VDD/2 at the decision; low again as the window closes
+                cmp[column] += edge(time, decision - step, 2 * step) - edge(time, closes * PERIOD, 2 * step)
+                counted.append(int(np.floor((decision - opens * PERIOD) / PERIOD)))
+            found.append(counted[1] - counted[0])
+        codes.append(found)
+        slot = base + 141
+        for column, code in enumerate(found):
+            if missing_word == (row, column):
+                continue
+            word = (code + (code_offsets or {}).get(column, 0)) % (1 << BUS_BITS)
+            on = held(slot, slot + 1)
+            bus_valid[on] = VDD
+            bus_ovr[on] = VDD if (row, column) in overrange else 0.0
+            for bit in range(BUS_BITS):
+                bus[bit][on] = VDD * (word >> bit & 1)
+            slot += 1
+    names = (["time", "clk", "ramp_rst", "done", "bus_valid", "bus_ovr"] + [f"bus{bit}" for bit in range(BUS_BITS)]
+             + [f"cmp{k}" for k in range(columns)] + [f"pix{k}" for k in range(columns)]
+             + [f"line{node}" for node in sorted(line)])
+    data = [time, clock, ramp_rst, done, bus_valid, bus_ovr, *bus, *cmp, *pix, *(line[node] for node in sorted(line))]
+    with open(path, "w") as out:
+        out.write(" ".join(names[:1] + [f"v({name})" for name in names[1:]]) + "\n")
+        np.savetxt(out, np.array(data).T, fmt="%.9e")
+    return codes
+

@@ -4,7 +4,7 @@ model delay: comparator decisions against pixel level, at both ramp slopes, for 
 * of its windows, which cancels in its code. Then two eightfold and two nominal-slope conversions
 * over the pixel range: PIX about 1.8/1.1 and 1.2/0.42 V with X8, 1.8/1.1 and 1.2/1.0 V at
 * nominal slope. Conversion k starts 0.3 us after its pixel's reset level is set; the signal step
-* falls at the TX edge, 108 counts after the start. The model bench (scripts/model_bench.py) puts
+* falls at the TX edge, 128 counts after the start. The model bench (scripts/model_bench.py) puts
 * the corner's models and cells ahead of this deck.
 
 .include ../column_logic.inc
@@ -29,10 +29,10 @@ Xcolumn vdda 0 ib_cmp ib_ramp pix ramp x8_r ramp_en ramp_rst az1 az1_b az2 az2_b
 Xpixel pix fd vdd_pix 0 bench_pixel
 Rfd fd_src fd 1k
 Vfd fd_src 0 pwl(0 1.414
-+ 1.385u 1.414 1.395u 0.976 4.0u 0.976 4.01u 1.742
-+ 5.385u 1.742 5.395u 1.000 8.0u 1.000 8.01u 1.085
-+ 9.385u 1.085 9.395u 0.232 12.0u 0.232 12.01u 1.742
-+ 13.385u 1.742 13.395u 1.000)
++ 1.585u 1.414 1.595u 0.976 4.0u 0.976 4.01u 1.742
++ 5.585u 1.742 5.595u 1.000 8.0u 1.000 8.01u 1.085
++ 9.585u 1.085 9.595u 0.232 12.0u 0.232 12.01u 1.742
++ 13.585u 1.742 13.595u 1.000)
 
 .save v(ramp_rst) v(az1) v(az2) v(cmp) v(pix) v(ramp) v(tx) v(done) v(x8_r)
 + v(xcolumn.xcmp.g1) v(xcolumn.xcmp.g2)

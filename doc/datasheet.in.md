@@ -61,9 +61,10 @@ The sequence in clock counts from the clock edge that takes START (conv_ctrl):
 
 | phase | counts | what happens |
 |---|---|---|
-| WAKE | 12 | sleep devices on; both auto-zero switches closed; the ramp source runs into the closed reset switch |
+| WAKE | 16 | sleep devices on, auto-zero switches still open while the tail bias comes up; the ramp source runs into the closed reset switch |
+| AUTO-ZERO | 16 | both auto-zero switches closed; G1 and G2 settle from their sleep levels to the auto-zero level |
 | PRE-RAMP | 16 | the reset switch opens and the ramp rises with the auto-zero switches still closed |
-| HOLD | 2 + 6 | the ramp current goes to the dump node and the ramp holds; G2's switch opens, G1's two counts later |
+| HOLD | 8 | the ramp current goes to the dump node and the ramp holds; both auto-zero switches open on its first edge |
 | RESET RAMP | 8 | the counter is cleared; the source runs into the closed reset switch, so the ramp returns to its reset level near VSSA and G1 stands below its auto-zero level |
 | RESET window | 64 | counting down until the first rising CMP after two low reads |
 | TX | 10 | transfer pulse; the ramp is held in reset with the source steered off |
@@ -72,8 +73,8 @@ The sequence in clock counts from the clock edge that takes START (conv_ctrl):
 | SIGNAL window | 1248 (x8: 200) | counting up, the same stop rule |
 | DONE | - | DOUT valid; the column sleeps if SLEEP_EN is high, else it idles with both auto-zero switches closed |
 
-A conversion takes 1386 counts (13.86 us) at nominal slope and 338 counts (3.38 us) in x8 mode. The
-reset window opens 44 counts after START, and the first decision falls there plus the reset
+A conversion takes 1406 counts (14.06 us) at nominal slope and 358 counts (3.58 us) in x8 mode. The
+reset window opens 64 counts after START, and the first decision falls there plus the reset
 decision's count into its window (row reset_nominal at nominal slope). In each window the counter
 skips the first two reads of CMP, which carry CMP from before the window, arms on two low reads
 and stops on the next high read. At nominal slope one count is about 0.78 mV at the pixel (0.8 V
@@ -93,24 +94,31 @@ cut.
 **Clock.** 100 MHz, free-running. The counter's synchroniser, its bit 0 and two clock gates see
 every clock; the upper counter groups fire only on carry or borrow, the sequencer's outputs only
 when its phase moves, and its window timer's low nibble on every clock of a conversion.
-The synchroniser runs on the free clock in sleep as well, so the counter's figure in sleep is
-leakage only when the clock is stopped.
+Nothing in the column's logic stops its clock in sleep: with CLK running, a sleeping column's
+counter and conversion control draw the power of row logic_sleep_clocked (about 10.8 uW at tt,
+some 6 uA), against the counter's leakage of a few nanoamps with the clock stopped (row
+counter_leakage). A single column must therefore have its clock stopped while it sleeps; the
+array stops its columns' clock with one clock gate. Row column_power counts the comparator,
+ramp source and counter, as the specification names them; row column_power_delivered adds the
+column's own conversion control, which column_logic instantiates in every column (in the array
+it is once per array).
 
 ## Using the IP
 
 1. Hold RST_N low and release it on a clock edge. The column comes out of reset asleep; with
    SLEEP_EN low it wakes on the next clock and idles awake, with SLEEP_EN high it wakes at START
    and sleeps again after DONE.
-2. Put the pixel's reset level on PIX before START: the auto-zero holds PIX when G1's switch
-   opens, 30 counts after START (the column benches reset the pixel 300 ns ahead of START).
+2. Put the pixel's reset level on PIX before START: the auto-zero holds PIX when both switches
+   open, 48 counts after START (the column benches reset the pixel 300 ns ahead of START).
 3. Raise START for one clock, with X8 set for an eightfold conversion (full scale in 128 counts).
 4. Drive the pixel's transfer from TX; PIX must settle to its signal level within the 30 counts
    from TX's rise to the signal window.
 5. At DONE read DOUT, and OVR: with OVR set, a window had no decision and DOUT is not a CDS code.
 
 An awake idle column keeps both auto-zero switches closed, so the auto-zero follows the pixel
-between conversions; a sleeping column has the 28 counts of WAKE and PRE-RAMP to auto-zero (row
-wakeup gives the time from wake-up to the first valid decision). The first eightfold conversion
+between conversions; a sleeping column has the 32 counts of AUTO-ZERO and PRE-RAMP to auto-zero
+(row wakeup gives the time from wake-up to the first valid decision, and row wake_reset_lag holds
+the woken reset decision within 2 counts of an awake column's). The first eightfold conversion
 after a change of X8 decides earlier in its reset window, since the ramp source's eightfold
 branches take about 0.4 us to wake; both windows still see the same slope within 1% (Design notes,
 section Benches).
