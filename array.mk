@@ -33,3 +33,8 @@ build/array/bench_pixel_bundle7.spice: benches/bench_pixel.inc scripts/bundle_ne
 build/array/comparator_bundle512.spice: build/extracted/comparator.spice scripts/bundle_netlist.py
 	@mkdir -p $(@D)
 	python3 scripts/bundle_netlist.py $< comparator 512 $@ --name comparator_bundle512
+
+# the bundle's check against seven simulated columns, outside CI; recorded in doc/array-bundle.md
+.PHONY: bundle-check
+bundle-check: all venv
+	$(ACTIVATE) && signoff sim checks/bundle_check.toml bundle_check --corner tt --out build/signoff/bundle_check

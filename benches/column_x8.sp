@@ -54,8 +54,8 @@ tran 0.5n 34.6u 0 2n
 * G2 holds its auto-zero level on Cm alone: its change from the reset decision to the signal
 * decision of the nominal conversion is the droop that the CDS code sees. Both are read as CMP
 * rises, so the preamp's kickback onto G2 is the same at each.
-meas tran g2_reset find v(xcolumn.xcmp.g2) when v(cmp)=$&cmp_half rise=1 td=20.75u
-meas tran g2_signal find v(xcolumn.xcmp.g2) when v(cmp)=$&cmp_half rise=2 td=20.75u
+meas tran g2_reset find v(xcolumn.xcmp.g2) when v(cmp)=$&cmp_half rise=1 td=20.95u
+meas tran g2_signal find v(xcolumn.xcmp.g2) when v(cmp)=$&cmp_half rise=2 td=20.95u
 let nominal_g2_droop_mv = (g2_signal - g2_reset) * 1000
 echo "nominal_g2_droop_mv = $&nominal_g2_droop_mv"
 

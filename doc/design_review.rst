@@ -181,3 +181,70 @@ Each case was then simulated, and the fix is covered by the run named in the las
        source on for exactly 8 counts before the signal window, as RAMPRST does before the reset
        window.
      - tb/column_logic_tb.sv hold checks; column_x8 code errors at every corner
+
+Fourth review
+-------------
+
+The signed-off column (CI of 89c3014) was read against a clean-clone run, and short decks were
+run after it. Each case below was checked against that run's files; the fix is covered by the run
+in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - Nothing in column_counter or conv_ctrl stops the clock in sleep. Asleep with CLK at
+       100 MHz their synthesised netlists draw 8.0 and 2.7 uW (tt), about 6 uA, while
+       counter_leakage is taken with the clock tied low.
+     - medium
+     - A single column needs its clock stopped while it sleeps; the README and the datasheet say
+       so with the figure measured with the clock running. The array stops its columns' clock
+       with one clock gate, and its sleep figure counts that gate with the clock running.
+     - logic_sleep bench, reported row logic_sleep_clocked (column); array_sleep (array)
+   * - W2
+     - column_power leaves out conv_ctrl, which column_logic holds in every column: 67.7 uW as
+       the specification's row names it, 104.1 uW for the column as delivered.
+     - low
+     - Both figures are stated. In the array conv_ctrl is once per array and its 1/512 share
+       counts.
+     - power bench, reported row column_power_delivered; array_power
+   * - W3
+     - The wake-up bench started from .ic zeros. From the sleep state's operating point the
+       tail bias NB comes up from its clamp in about 150 ns at ss_cold while VDDV is up in
+       20 ns, so D1 and OUT1 overshoot towards VDDV and G1 and G2, tied to them, follow; they
+       were still settling through the pre-ramp and moved RAMP through Cramp. At ss_cold the
+       woken comparator was still high when its reset window opened, and at tt its reset
+       decision came 2.9 counts before the awake column's.
+     - high
+     - The bench starts from the sleep state's operating point. The wake phase is now 32
+       counts: 16 with the auto-zero switches open while the bias comes up, then 16 with them
+       closed before the pre-ramp. A project row holds the woken reset decision within 2 counts
+       of the awake one at every corner.
+     - wakeup rows wakeup and wake_reset_lag
+   * - W4
+     - The note "N and P of equal W*L so their charge injection cancels" stood beside W 4 and
+       W 8 devices, and the pfet is nearly off at the 0.78 V auto-zero level at ss_cold. G1
+       fell 2.5 mV in the 20 ns between the G2 and G1 switch openings: with G2's switch open,
+       OUT1 moved with that switch's charge and G1's loop, still closed, followed it. This was
+       the static trip error of 2.4 to 2.8 mV.
+     - medium
+     - Both switches open on one clock edge (the trip error falls to 0.2 mV at slow_cold).
+       Equal W*L was tried and made it worse (2.9 mV), because the pfet carries little charge at
+       ss_cold. The notes beside the switches now say what the devices do.
+     - comparator_decide trip error at the crossings; tb/column_logic_tb.sv switch timing
+   * - W5
+     - Cramp sat in the right MIM column and Cpix in the left, so a process gradient entered
+       the code gain Cpix/Cramp, which no mismatch run sees; in the array that ratio is the
+       whole column-to-column gain spread.
+     - medium
+     - Cpix and Cramp each take two opposite corners of the 2 x 4 unit array, crossed, so
+       Cpix, Cramp and Cm share one centroid. The RAMP spine runs on past its tracks so that the
+       wiring from PIX and from RAMP to G1 stays equal.
+     - Comparator layout record (centroids, couplings); signoff/comparator.toml SIGNOFF PASS;
+       column sign-off on the extracted comparator

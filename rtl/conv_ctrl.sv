@@ -32,8 +32,8 @@ module conv_ctrl (
     WAKE0   = 4'd11,  // awake, auto-zero switches still open
     WAKE    = 4'd1,   // auto-zero, ramp source into the reset switch
     PRERAMP = 4'd2,   // ramp rises 16 counts above its start
-    HOLD_A  = 4'd3,   // both auto-zero switches open
-    HOLD_B  = 4'd4,   // ramp held
+    HOLD_A  = 4'd3,   // ramp held, auto-zero switches still closed
+    HOLD_B  = 4'd4,   // both auto-zero switches open
     RAMPRST = 4'd5,   // ramp back to VSSA, counter cleared
     RCONV   = 4'd6,   // reset window, counting down
     TX_ON   = 4'd7,   // transfer pulse, ramp in reset, source steered off
@@ -52,8 +52,8 @@ module conv_ctrl (
       WAKE0:   last_count = 11'd15;
       WAKE:    last_count = 11'd15;
       PRERAMP: last_count = 11'd15;
-      HOLD_A:  last_count = 11'd1;
-      HOLD_B:  last_count = 11'd5;
+      HOLD_A:  last_count = 11'd5;
+      HOLD_B:  last_count = 11'd1;
       RAMPRST: last_count = 11'd7;
       RCONV:   last_count = 11'd63;
       TX_ON:   last_count = 11'd9;
@@ -139,10 +139,14 @@ module conv_ctrl (
       // so D1 and OUT1 first overshoot towards VDDV; with the switches closed at once G1 and G2
       // followed them. From their sleep levels (180 mV below the auto-zero level at tt, 33 mV above
       // at ss_cold) they then need about 150 ns to settle, and any settling left in the pre-ramp
-      // moves RAMP through Cramp. Both switches open on one edge. With G2's open first, the G1 loop stayed closed
+      // moves RAMP through Cramp. Both switches open on one edge, 6 counts into the hold: an
+      // array's ramp line reaches its far end about 20 ns late, and the auto-zero must hold the
+      // line once it stands still. With G2's open first, the G1 loop stayed closed
       // while OUT1 moved with G2's switch charge, and G1 stored 2.5 mV of that move.
-      AZ1      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);
-      AZ2      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP);
+      AZ1      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP
+                              || phase_next == HOLD_A);
+      AZ2      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP
+                              || phase_next == HOLD_A);
       // Both ramps start alike: the source is steered off while the ramp holds, then runs into the
       // closed reset switch for exactly 8 counts before each window. The switch itself closes at
       // TX, because after a decision with full overdrive the comparator needs more than 8 counts

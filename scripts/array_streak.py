@@ -6,7 +6,11 @@ the time from the signal window's opening to its first CMP rise, less the time f
 window's opening to its first CMP rise, in clock periods. Row A has the aggressors deciding just
 before the victim, row B far from it: the victim's code in A less its code in B is the streak. In
 row B the victim (far end) and the reference column (at the buffer) convert the same levels: their
-difference is the position error. Beside them, the start-level difference of the line at both ends.
+difference is the position error. The counter's stop rule (R3) waits in each window for two low
+reads of CMP and stops at the next high one, so a CMP still high when a window opens delays only
+its arming: a column's decision is its first CMP rise after it has been low for two clock periods
+in the window (at nominal slope the far column's comparator comes down from the ramp reset a few
+ns after the window opens). Beside them, the start-level difference of the line at both ends.
 A run of one row (--rows 1) gives the position error alone, and the spread of every column's code.
 """
 
@@ -21,11 +25,12 @@ except ImportError:
     import waveform
 
 
-def windows(table, vdd):
-    """(reset window opening, signal window opening) of each conversion, on the clock grid."""
+def windows(table, vdd, after=0.0):
+    """(reset window opening, signal window opening) of each conversion after a time, on the clock grid."""
     time, half = table["time"], vdd / 2
     edges = waveform.crossings(time, waveform.column(table, "clk"), half, "rise")
     releases = waveform.crossings(time, waveform.column(table, "ramp_rst"), half, "fall")
+    releases = releases[releases > after]
     if len(releases) % 3:
         raise waveform.WaveformError(f"{len(releases)} ramp releases: not three for each conversion")
     period = float(np.median(np.diff(edges)))
@@ -40,11 +45,19 @@ def real_code(table, vdd, column, opening, period):
     cmp = waveform.column(table, f"cmp{column}")
     rises = waveform.crossings(time, cmp, half, "rise")
     reset_start, signal_start = opening
-    for name, start in (("reset", reset_start), ("signal", signal_start)):
+    falls = waveform.crossings(time, cmp, half, "fall")
+    decisions = []
+    for name, start, stop in (("reset", reset_start, signal_start), ("signal", signal_start, time[-1])):
+        low_from = start
         if waveform.value_at(time, cmp, start) > half:
-            raise waveform.WaveformError(f"column {column}: CMP is not low when the {name} window opens")
-    reset = waveform.first_after(rises, reset_start, signal_start)
-    signal = waveform.first_after(rises, signal_start)
+            low_from = waveform.first_after(falls, start, stop)
+            if low_from is None:
+                raise waveform.WaveformError(f"column {column}: CMP never falls in the {name} window")
+        rise = waveform.first_after(rises, low_from, stop)
+        if rise is not None and rise - low_from < 2 * period:
+            raise waveform.WaveformError(f"column {column}: CMP low for less than two reads in the {name} window")
+        decisions.append(rise)
+    reset, signal = decisions
     if reset is None or signal is None:
         raise waveform.WaveformError(f"column {column}: CMP never rose in a window")
     return ((signal - signal_start) - (reset - reset_start)) / period
@@ -66,12 +79,14 @@ def main(argv=None):
     parser.add_argument("--slope", type=float, default=78.125e3, help="nominal ramp slope, V/s")
     parser.add_argument("--lines", nargs="+", default=["line0", "line8"], help="line nodes for the start levels")
     parser.add_argument("--rows", type=int, choices=(1, 2), default=2)
+    parser.add_argument("--after", type=float, default=0.0,
+                        help="ignore ramp releases before this time, s: the logic's own reset moves RAMP_RST")
     parser.add_argument("--columns", type=int, default=8, help="columns for the spread (--rows 1)")
     args = parser.parse_args(argv)
     lines = []
     try:
         table = waveform.read_table(args.table)
-        opened, period = windows(table, args.vdd)
+        opened, period = windows(table, args.vdd, args.after)
         if len(opened) != args.rows:
             raise waveform.WaveformError(f"{len(opened)} conversions, want {args.rows}")
         last = opened[-1]

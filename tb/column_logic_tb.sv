@@ -109,15 +109,15 @@ module column_logic_tb;
     int sig_len = mode_x8 ? 200 : 1248;
     check(!from_sleep || t_sleep_fall == 1, $sformatf("SLEEP falls at %0d, want 1", t_sleep_fall));
     // wake 32 from count 1 (switches open for its first 16): ramp reset released at 33, hold at 49,
-    // AZ2 and AZ1 at 49
+    // AZ2 and AZ1 at 55
     check(t_rst_fall.size() == 3, "three RAMP_RST releases");
     check(t_rst_fall[0] == 33, $sformatf("PRE-RAMP at %0d, want 33", t_rst_fall[0]));
     // a third fall comes at DONE when the column goes back to sleep
     check(t_ramp_en_fall.size() == (from_sleep ? 3 : 2) && t_ramp_en_rise.size() == 2,
           $sformatf("two ramp holds, %0d falls and %0d rises", t_ramp_en_fall.size(), t_ramp_en_rise.size()));
     check(t_ramp_en_fall[0] == 49, $sformatf("HOLD at %0d, want 49", t_ramp_en_fall[0]));
-    check(t_az2_fall == 49, $sformatf("AZ2 falls at %0d, want 49", t_az2_fall));
-    check(t_az1_fall == 49, $sformatf("AZ1 falls at %0d, want 49", t_az1_fall));
+    check(t_az2_fall == 55, $sformatf("AZ2 falls at %0d, want 55", t_az2_fall));
+    check(t_az1_fall == 55, $sformatf("AZ1 falls at %0d, want 55", t_az1_fall));
     check(t_ramp_en_rise[0] == 57 && t_rst_rise[0] == 57,
           $sformatf("RESET-RAMP at %0d/%0d, want 57", t_ramp_en_rise[0], t_rst_rise[0]));
     check(t_rst_fall[1] == 65 && t_en_rise[0] == 65,

@@ -72,8 +72,8 @@ module logic_bench;
       WAKE0:   phase_len = 16;
       WAKE:    phase_len = 16;
       PRERAMP: phase_len = 16;
-      HOLD_A:  phase_len = 2;
-      HOLD_B:  phase_len = 6;
+      HOLD_A:  phase_len = 6;
+      HOLD_B:  phase_len = 2;
       RAMPRST: phase_len = 8;
       RCONV:   phase_len = L_RST;
       TX_ON:   phase_len = 10;
@@ -112,8 +112,8 @@ module logic_bench;
     endcase
   endfunction
 
-  // {AZ1, AZ2, RAMP_EN, RAMP_RST, TX, EN} in each phase: auto-zero from wake to the holds (both
-  // switches open together), the source steered off in the holds, TX_ON and TX_OFF, the ramp in reset
+  // {AZ1, AZ2, RAMP_EN, RAMP_RST, TX, EN} in each phase: auto-zero from wake into the hold (both
+  // switches open together, 6 counts into it), the source steered off in the holds, TX_ON and TX_OFF, the ramp in reset
   // from TX_ON to the signal window and for 8 counts before the reset window, counting in the two
   // windows
   function automatic logic [5:0] phase_outputs(input int p, input logic asleep);
@@ -122,7 +122,7 @@ module logic_bench;
       WAKE0:   phase_outputs = 6'b001100;
       WAKE:    phase_outputs = 6'b111100;
       PRERAMP: phase_outputs = 6'b111000;
-      HOLD_A:  phase_outputs = 6'b000000;
+      HOLD_A:  phase_outputs = 6'b110000;
       HOLD_B:  phase_outputs = 6'b000000;
       RAMPRST: phase_outputs = 6'b001100;
       RCONV:   phase_outputs = 6'b001001;

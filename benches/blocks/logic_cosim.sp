@@ -1,8 +1,8 @@
 column_logic under d_cosim: one eightfold conversion with set comparator crossings
-* The reset window opens 44 counts after START is taken (edge at 105 ns: 545 ns) and the signal
-* window 138 counts after it (1485 ns). CMP rises 21.3 counts into the first and 171.3 counts
-* into the second, so the code is 171 - 21 = 150; DONE at 3485 ns. Expected: dout_code = 150,
-* ovr_flag = 0, t_wake just after 105 ns, t_window just after 545 ns (kit buffer delay).
+* The reset window opens 64 counts after START is taken (edge at 105 ns: 745 ns) and the signal
+* window 158 counts after it (1685 ns). CMP rises 21.3 counts into the first and 171.3 counts
+* into the second, so the code is 171 - 21 = 150; DONE at 3685 ns. Expected: dout_code = 150,
+* ovr_flag = 0, t_wake just after 105 ns, t_window just after 745 ns (kit buffer delay).
 
 .param vdd=1.8
 .include ../column_logic.inc
@@ -19,7 +19,7 @@ vrst rst_n 0 pwl(0 0 42n 0 42.2n {vdd})
 vstart start 0 pwl(0 0 102n 0 102.2n {vdd} 112n {vdd} 112.2n 0)
 vsleep sleep_en 0 {vdd}
 vx8 x8 0 {vdd}
-vcmp cmp 0 pwl(0 0 757.9n 0 758.1n {vdd} 1199.9n {vdd} 1200.1n 0 3197.9n 0 3198.1n {vdd})
+vcmp cmp 0 pwl(0 0 957.9n 0 958.1n {vdd} 1399.9n {vdd} 1400.1n 0 3397.9n 0 3398.1n {vdd})
 
 xlogic clk rst_n start sleep_en x8 cmp
 + az1 az1_b az2 az2_b ramp_en ramp_rst x8_out sleep sleep_b tx done ovr
@@ -29,7 +29,7 @@ xlogic clk rst_n start sleep_en x8 cmp
 .control
 set num_threads=1
 save clk done ovr ramp_rst sleep tx d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11
-tran 50p 3.6u
+tran 50p 3.8u
 meas tran t_wake when v(sleep)=half fall=1
 meas tran t_window when v(ramp_rst)=half fall=2
 meas tran t_done when v(done)=half rise=1

@@ -64,7 +64,7 @@ The sequence in clock counts from the clock edge that takes START (conv_ctrl):
 | WAKE | 16 | sleep devices on, auto-zero switches still open while the tail bias comes up; the ramp source runs into the closed reset switch |
 | AUTO-ZERO | 16 | both auto-zero switches closed; G1 and G2 settle from their sleep levels to the auto-zero level |
 | PRE-RAMP | 16 | the reset switch opens and the ramp rises with the auto-zero switches still closed |
-| HOLD | 8 | the ramp current goes to the dump node and the ramp holds; both auto-zero switches open on its first edge |
+| HOLD | 6 + 2 | the ramp current goes to the dump node and the ramp holds; both auto-zero switches open together 6 counts into it, once a shared ramp line has stopped moving |
 | RESET RAMP | 8 | the counter is cleared; the source runs into the closed reset switch, so the ramp returns to its reset level near VSSA and G1 stands below its auto-zero level |
 | RESET window | 64 | counting down until the first rising CMP after two low reads |
 | TX | 10 | transfer pulse; the ramp is held in reset with the source steered off |
@@ -109,7 +109,7 @@ it is once per array).
    SLEEP_EN low it wakes on the next clock and idles awake, with SLEEP_EN high it wakes at START
    and sleeps again after DONE.
 2. Put the pixel's reset level on PIX before START: the auto-zero holds PIX when both switches
-   open, 48 counts after START (the column benches reset the pixel 300 ns ahead of START).
+   open, 54 counts after START (the column benches reset the pixel 300 ns ahead of START).
 3. Raise START for one clock, with X8 set for an eightfold conversion (full scale in 128 counts).
 4. Drive the pixel's transfer from TX; PIX must settle to its signal level within the 30 counts
    from TX's rise to the signal window.

@@ -37,13 +37,29 @@ devices share one centroid in x and y. A one-finger dummy closes each row end, w
 and drain on VSSA; LVS drops it as a shorted device.
 
 **Coupling capacitors.** The eight 11 x 11 um units form four rows of two. By row, bottom to
-top: Cm Cramp, Cpix Cm, Cm Cramp, Cpix Cm. G1's units (Cpix, Cramp) and G2's (Cm) alternate in
-both directions, so G1 and G2 have one centroid. The spines of PIX, VSSA, G1, VSSA, G2, VSSA and
-RAMP run in that order in the 8 um gap between the columns: G1 and G2 are each shielded by VSSA,
-and PIX and RAMP each cross one G1 track. This keeps the wiring from PIX to G1 equal to that from
-RAMP to G1 within 0.03 fF. With the PIX and RAMP spines side by side, PIX crosses three G1
-tracks and RAMP one: 1.1 fF more from PIX to G1, a 0.2% code-gain error that delays the signal
-decision of a 0.8 V step by 19 ns (tt, extracted).
+top: Cpix Cm, Cm Cramp, Cramp Cm, Cm Cpix. Cpix takes the bottom left and top right corners and
+Cramp the two middle rows crossed, so each pair is point-symmetric about the array's centre, and
+G2's Cm units fill the other four places in a checkerboard with G1's. The code gain is Cpix over
+Cramp, so a gradient across the array must not separate them: with Cramp in one column and Cpix in
+the other, as drawn before, a gradient went straight into the gain, which no mismatch run sees.
+
+The unit centres, read from build/gds/comparator.gds as `make layout` writes it (capm shapes,
+KLayout), and each group's centroid:
+
+| group | units at (x, y) in um | centroid (um) |
+|---|---|---|
+| Cpix | (7.70, 121.14), (28.56, 185.34) | (18.13, 153.24) |
+| Cramp | (28.56, 142.54), (7.70, 163.94) | (18.13, 153.24) |
+| Cm | (28.56, 121.14), (7.70, 142.54), (28.56, 163.94), (7.70, 185.34) | (18.13, 153.24) |
+
+The spines of PIX, VSSA, G1, VSSA, G2, VSSA and RAMP run in that order in the 8 um gap between the
+columns, so G1 and G2 are each shielded by VSSA. The PIX spine sits two pitches nearer G1's than
+the RAMP spine does and spans all four rows, while RAMP's units sit on the middle two; the RAMP
+spine therefore runs on past its last tracks by 9 um at each end (ramp_trim in the script), which
+brings the extracted PIX-to-G1 and RAMP-to-G1 couplings to 23.70 and 23.65 fF. Without the run-on
+they were 23.70 and 23.22 fF, and the comparator's delay spread at ff_hot rose from 2.3 to
+10.7 ns (signoff sim of signoff/comparator.toml, comparator_delay, extracted, on the tree before
+the run-on was added); at 12 um the RAMP side was 0.18 fF high and the spread 3.5 ns.
 
 **Floating nodes.** G1 and G2 tracks are outermost in each channel, each between two VSSA
 tracks. AZM's track is nearest its row, so its stub beside G2's in Mtg3n and Mtg3p stays short.
