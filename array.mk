@@ -38,3 +38,8 @@ build/array/comparator_bundle512.spice: build/extracted/comparator.spice scripts
 .PHONY: bundle-check
 bundle-check: all venv
 	$(ACTIVATE) && signoff sim checks/bundle_check.toml bundle_check --corner tt --out build/signoff/bundle_check
+
+# the array at the typical corner: codes of two rows at the eightfold ramp, read from the bus
+.PHONY: array-sim
+array-sim: all venv
+	$(ACTIVATE) && signoff sim signoff/array.toml array_x8 --corner tt

@@ -248,3 +248,62 @@ in the last column.
        wiring from PIX and from RAMP to G1 stays equal.
      - Comparator layout record (centroids, couplings); signoff/comparator.toml SIGNOFF PASS;
        column sign-off on the extracted comparator
+
+Review of the array's plan
+--------------------------
+
+The plan for 512 columns on one shared ramp source and buffer was reviewed by reading before any
+of it was built. The plan was changed as the fix column says; the runs in the last column are
+signoff sim runs of signoff/array.toml at the corner named, on the first cut of the array
+(schematic ramp source and buffer, extracted comparators).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - A reset level made in the ramp source (V_START at 100 ohm) could not return both ramps to
+       one start: at x8 with 300 pF the two releases landed 15.8 mV apart, every code 2.5 LSB
+       high, and a bright row's TX adds about 100 pC.
+     - high
+     - RAMP_INT resets to VSSA through a thick nfet switch of about 12 ohm and the buffer adds
+       V_SHIFT (0.47 V at tt). A row holds the line at the opening of both windows within
+       0.1 LSB, x1 and x8, dark and bright row.
+     - array_x8 row array_start_levels and array_streak row array_start_levels_x1: open, the
+       buffer returns the line's far end from the pre-ramp too slowly (2.3 LSB at x8, 1.4 LSB at
+       nominal slope); codes still within 1 LSB (array_x8_tt)
+   * - A2
+     - At x8 the readout of 512 columns (5.12 us) outlasts a conversion (3.38 us), so the next
+       DONE overwrote the latches while the token was near column 338.
+     - high
+     - The latches load only once the token has passed the last column, and START waits while
+       they are full (BUSY).
+     - array_logic_bench (row array_readout): 512 columns at x8 with START at every DONE, every
+       column's code read back against the model
+   * - A3
+     - During auto-zero each column loads the line with nearly its whole 0.5 pF: about 263 pF,
+       outside the buffer's stated 100 to 200 pF, and the x8 pre-ramp needs 164 uA.
+     - medium
+     - The buffer (class-AB output) is shown stable from 100 to 300 pF with the real G1
+       networks of a bundle of 512 columns, switches closed and open.
+     - buffer_loop rows buffer_margin and buffer_gain
+   * - A4
+     - A 25 uV row-noise budget broke the plan's own rule that a row pattern shows at a tenth of
+       the random noise (157 uV at ff_hot).
+     - high
+     - Row noise at most 15 uV at ff_hot (ramp 11, buffer 10); C_int 776 pF with a degenerated
+       source on VDDH.
+     - row_noise (row row_noise): the ramp source meets its share, the buffer does not (open)
+   * - A5
+     - The 504 columns beyond the eight simulated ones were a controlled source repeating one
+       G1: an ideal source standing in for the IP's analog blocks.
+     - high
+     - A bundle typed from the extracted comparator and the bench pixel with every kit device
+       and MIM unit at m=504 (scripts/bundle_netlist.py), checked once at seven against seven
+       simulated columns.
+     - Array bundle record (kick on the line and supply current at rest, make bundle-check)

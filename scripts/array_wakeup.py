@@ -3,7 +3,8 @@
 The array sleeps from reset and is woken by the first START; the second conversion follows at once
 with the array awake and the same pixel levels. For the far column the wake-up time runs from
 SLEEP falling to its first reset decision, and is printed only if its two codes, read from the
-bus, agree within one count with no OVR and the comparator low when each window opens. Beside it,
+bus, agree within one count with no OVR and the comparator low in each window before it decides,
+by the counter's stop rule (cds_codes.measure with stop_rule). Beside it,
 the woken reset decision's lag behind the awake one in clock counts (positive when later).
 """
 
@@ -33,7 +34,7 @@ def main(argv=None):
         if len(rows) != 2:
             raise waveform.WaveformError(f"{len(rows)} rows on the bus, want the woken and the awake one")
         view = array_codes.column_table(table, args.vdd, args.lines[args.column], args.column, rows)
-        (woken, awake), _ = cds_codes.measure(view, args.vdd)
+        (woken, awake), _ = cds_codes.measure(view, args.vdd, stop_rule=True)
         edges = waveform.crossings(view["time"], view["clk"], args.vdd / 2, "rise")
         period = float(np.median(np.diff(edges)))
         wakes = waveform.crossings(view["time"], waveform.column(table, "sleep"), args.vdd / 2, "fall")

@@ -89,25 +89,51 @@ def ramp_slope(table, conversions, prefix=""):
     return waveform.slope(time, ramp, start, longest.signal_decision)
 
 
-def measure(table, vdd, prefix="", first=0, count=None, slope=None):
-    """Decisions, prediction and error of conversions first to first + count; the slope is theirs unless given."""
+def armed_at(time, cmp, half, falls, start, stop, period):
+    """When the stop rule can first stop in a window: at its opening, or where a high CMP first falls.
+
+    The counter skips a window's first two reads and arms on two low reads (R3), so a CMP that is
+    still high when the window opens only delays the arming; None if it never falls.
+    """
+    if waveform.value_at(time, cmp, start) <= half:
+        return start
+    return waveform.first_after(falls, start, stop)
+
+
+def measure(table, vdd, prefix="", first=0, count=None, slope=None, stop_rule=False):
+    """Decisions, prediction and error of conversions first to first + count; the slope is theirs unless given.
+
+    CMP must be low when each window opens; with stop_rule, it may instead fall later in the
+    window, and the decision is then its first rise at least two clock periods after that fall.
+    """
     time, half = table["time"], vdd / 2
     conversions, clock_edges = read_conversions(table, vdd, prefix)
     conversions = conversions[first:None if count is None else first + count]
     cmp = waveform.column(table, prefix + "cmp")
     pix = waveform.column(table, prefix + "pix")
     rises = waveform.crossings(time, cmp, half, "rise")
+    falls = waveform.crossings(time, cmp, half, "fall")
+    period = float(np.median(np.diff(clock_edges)))
     for one in conversions:
         if one.overrange:
             one.fault = "OVR is set"
             continue
-        for name, start in (("reset", one.reset_start), ("signal", one.signal_start)):
-            if waveform.value_at(time, cmp, start) > half:
-                one.fault = f"CMP is not low when the {name} window opens"
+        armed = {}
+        for name, start, stop in (("reset", one.reset_start, one.signal_start), ("signal", one.signal_start, one.done)):
+            if not stop_rule:
+                armed[name] = start
+                if waveform.value_at(time, cmp, start) > half:
+                    one.fault = f"CMP is not low when the {name} window opens"
+                continue
+            armed[name] = armed_at(time, cmp, half, falls, start, stop, period)
+            if armed[name] is None:
+                one.fault = f"CMP never falls in the {name} window"
+            elif armed[name] > start:
+                armed[name] += 2 * period
         if one.fault:
             continue
-        one.reset_decision = waveform.first_after(rises, one.reset_start, one.signal_start) or math.nan
-        one.signal_decision = waveform.first_after(rises, one.signal_start, one.done) or math.nan
+        one.reset_decision = waveform.first_after(rises, armed["reset"], one.signal_start) or math.nan
+        one.signal_decision = waveform.first_after(rises, armed["signal"], one.done) or math.nan
         if math.isnan(one.reset_decision) or math.isnan(one.signal_decision):
             one.fault = "CMP never rose in a window"
             continue
@@ -118,7 +144,6 @@ def measure(table, vdd, prefix="", first=0, count=None, slope=None):
         slope = ramp_slope(table, valid, prefix)
     if valid and not slope > 0:
         raise waveform.WaveformError(f"the ramp slope is {slope:g} V/s: the ramp does not rise")
-    period = float(np.median(np.diff(clock_edges)))
     for one in valid:
         predicted = one.signal_start + (one.reset_decision - one.reset_start) + one.pixel_step / slope
         one.reset_counts = edges_in(clock_edges, one.reset_start, one.reset_decision)

@@ -354,3 +354,71 @@ the fault was still not caught: at ss_cold the bent ramp left conversions of the
 decision, and the bench stopped with an error instead of a figure. A conversion that ends with
 OVR now enters the INL with its saturated DOUT, so a range that does not convert shows in the
 figure.
+
+## Auto-zero and wake-up (the fourth review)
+
+**Static trip error from the switch order.** comparator_decide found the trip point 2.4 to 2.8 mV
+above the auto-zero level at G1 in the crossings. The G2 switch opened 20 ns before the G1 switch;
+in between, OUT1 was released with that switch's charge, and G1's loop, still closed, followed it
+through the mirror's output conductance: G1 fell 2.5 mV while G2 fell 0.75 mV (slow_cold,
+extracted). Equal N and P W*L made it worse (2.9 mV), because at ss_cold the pfet is nearly off at
+the 0.78 V auto-zero level and carries little charge. Both switches now open on one edge, 0.2 mV
+(comparator_decide at slow_cold, signoff sim of crossings/column_crossings.toml).
+
+**Woken comparator still settling when its switches opened.** Started from the sleep state's
+operating point instead of .ic zeros, the wakeup bench at ss_cold found the woken comparator high
+when its reset window opened (no figure), and at tt its reset decision 2.9 counts before the awake
+column's. The tail bias NB comes up from its sleep clamp in about 150 ns at ss_cold, while VDDV is
+up in 20 ns, so D1 and OUT1 overshoot towards VDDV; with the switches closed at wake-up, G1 and G2
+followed them to 0.86 V and were still falling through the pre-ramp, pulling RAMP down through
+Cramp (a 7.7 mV pre-ramp against 10.4). Closing the switches 8 counts after wake-up was not enough
+at ss_cold, and 16 counts with only 4 before the pre-ramp left G1 climbing from its sleep level
+(180 mV below the auto-zero level at tt) through the pre-ramp: 6.6 counts late at tt. The wake is
+now 16 counts with the switches open and 16 with them closed: reset_lag_counts 0.81, -0.30 and
+1.60 at tt, ss_cold and ff_hot, t_wake_ns 936, 933 and 957 (wakeup, signoff sim of each corner on
+the tree of the commit that made the change, extracted comparator).
+
+**g2 droop read on the wrong edge.** After the wake grew by 20 counts, column_x8's droop row read
+0.455 mV at tt: its measures took the first CMP rise after 20.75 us, which now fell in the
+auto-zero rather than in the reset window. The measures start at 20.95 us, 64 counts after that
+conversion's START. The pixel steps of the column benches moved with TX, now 128 counts after
+START.
+
+## Array
+
+**Far columns high when the reset window opened.** With the auto-zero switches opening at the start
+of the hold, as in the column, array_x8's columns 2 to 7 had CMP high when their reset windows
+opened. The far end of the 300 ohm line lags the buffer by about 20 ns, so at x8 the line was still
+rising when the switches stored it and rose a few mV more afterwards. The switches now open 6
+counts into the hold (the column's conversions are unchanged otherwise); every column then decides
+in both windows and array_x8_tt is met.
+
+**Start level of the ramp line.** The line's level when the signal window opens differs from its
+level when the reset window opens by up to 2.3 LSB at x8 and 1.4 LSB at nominal slope (array_x8
+and array_streak, tt). Before the reset window the buffer returns the line from the 16-count
+pre-ramp in 8 counts, and its far end keeps about a tenth of the step after 80 ns; before the
+signal window it has 30 counts. The codes still agree with their predictions within 1 LSB because
+the decisions come 20 or more counts into each window, by which time the line has settled, but the
+row array_start_levels is open.
+
+**Buffer noise.** The first cut of ramp_buffer makes its shift with two 24.5 kohm source
+resistors in the input pair, which turns the folding branch's current noise into input noise:
+row_noise reads about 347 uV at ff_hot against 15, nearly all of it from the buffer. The buffer
+needs another way of making V_SHIFT; the ramp source alone meets its 11 uV share (10.0 uV at
+ff_hot).
+
+**Block first cuts.** In ramp_gen_array the VDDA input inverters drew 113 nA in sleep at ff_hot
+at L 0.15 (15 pA at L 1), the mirror pfet's 1/f dominated at W 40, L 2 until it was widened, and
+a plain 1:1 bench mirror on IB_RAMP alone gave 49 uV of row noise. In ramp_buffer IB_BUF leaked
+102 uA backwards through a folding sink and cascode into an output clamp in sleep (fixed with a
+stacked cut on the pin and an NB clamp), RC-filtered bias gates made V_SHIFT drift for
+microseconds after wake-up (the filters were removed), and at ff_hot the folding cascode sat 35 mV
+from triode and the shift moved 531 uV over the swing (the sinks were doubled).
+
+**Script faults found by their tests.** array_codes.py printed the worst start-level difference
+by magnitude and dropped its sign; bundle_netlist.py appended m=N after a trailing $ comment, where
+SPICE ignores it. Both are mended and the tests that found them pass.
+
+**Two ports on one flop.** With AZ1 and AZ2 equal, synthesis keeps one flop for both, and the
+SPICE netlist of conv_ctrl lists AZ1 and AZ1_B twice in its port list; an instance's AZ1 and AZ2
+nodes then land on one net, as the logic intends.
