@@ -44,7 +44,7 @@ sim: all venv
 signoff: all venv
 	$(ACTIVATE) && signoff run signoff/column.toml
 
-test: all venv logic-test
+test: all venv logic-test array-logic-bench
 	$(ACTIVATE) && python -m pytest -q tests
 
 clean:

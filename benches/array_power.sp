@@ -1,19 +1,21 @@
 array_power: power of one column with its 1/512 share of the array, counting, x1 and x8
-* The shared ramp source and buffer run awake, the source into its reset switch, then ramping at
-* x1 (0.3 us) and, after a reset with X8 set, at x8 (1.7 us), into the line: the RC ladder with
-* 512 comparators on it, 504 as the bundle, 7 as the small bundle, and the measured one. Each
-* ramp window is averaged over 0.8 us. The measured comparator is held in auto-zero as in power,
-* at least what it draws in a window; the others are in conversion (switches open at 0.2 us).
-* The column slice (array_column on the kit's cells) counts up at 100 MHz through 256 clocks,
-* with its token-group clock, flag clock and latch clock at their rates of an x8 row paced by
-* the readout (17, 3 and 1 edges in 512 clocks). conv_ctrl runs one x8 conversion. The cells
-* that the array's RTL clocks on every edge while awake (the column-clock gate, the flag, load,
-* bus and 32 token-group gates on the gated clock, BUSY, full, en_q and the 14 bus flops) run
-* on their own supply. Shared blocks, conv_ctrl and those cells count at 1/512.
+* Two transients of one circuit. The analog one (2.9 us, logic held still): the shared ramp
+* source and buffer awake, the source into its reset switch, ramping at x1 from 0.3 us and, after a
+* reset with X8 set, at x8 from 1.7 us, into the line: the RC ladder with its 512 comparators, 504
+* as the bundle, 7 as the small bundle and the measured one; each ramp window averaged over 0.8 us.
+* The measured comparator is held in auto-zero as in power, at least what it draws in a window;
+* the others convert (switches open at 0.2 us). The logic one (0.75 us, alterparam of t_log): the
+* column slice (array_column on the kit's cells) counts up at 100 MHz through 64 clocks, with its
+* token-group clock, flag clock and latch clock at no less than their rates in an x8 row paced
+* by the readout (17, 3 and 1 edges in 512 clocks); conv_ctrl runs an x8 conversion; the cells
+* that the array's RTL clocks on every edge while awake run on their own supplies. Every clock
+* source's power into its pin is counted. Shared blocks, conv_ctrl and those cells count at 1/512.
 
 .param vdd=1.8 vdd_pix=3.3
 * a column's piece of the column-clock wire: 21.6 mm / 512 at about 0.2 fF/um
 .param cw_clk=8.4f
+* logic start: past the analog transient, at 0 in the logic one
+.param t_log=1
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/ramp_gen_array.spice
 .include ../build/netlist/ramp_buffer.spice
@@ -29,8 +31,6 @@ Vddd vddd_src 0 {vdd}
 Rddd vddd_src vddd 2
 Vddc vddc_src 0 {vdd}
 Rddc vddc_src vddc 2
-Vdds vdds_src 0 {vdd}
-Rdds vdds_src vdds 2
 Vddh_r vddh_r_src 0 {vdd_pix}
 Rddh_r vddh_r_src vddh_r 0.5
 Vdda_r vdda_r_src 0 {vdd}
@@ -122,18 +122,18 @@ Xbundle7 vdda_l 0 ib_cmp_7 pix7 line1 az_l az_l_b az_l az_l_b sl_l sl_l_b cmp7 c
 Cw_cmp7 cmp7 0 35f
 
 * column slice: 100 MHz clock, its wire piece on the pin; counting up from reset, CMP low
-Vclk clk_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 4.8n 10n)
+Vclk clk_src 0 pulse(0 {vdd} {t_log+5n} 0.2n 0.2n 4.8n 10n)
 Rclk clk_src clk 50
 Cw_clk clk 0 {cw_clk}
 Vrst_n rst_n 0 pwl(0 0 2n 0 2.2n {vdd})
-* token group: 9 edges from 2.005 us, the token in this column for one clock
-Vtok tok_clk_src 0 pulse(0 {vdd} 2.005u 0.2n 0.2n 4.8n 10n 9)
+* token group: 2 edges from 0.405 us, the token in this column for the first
+Vtok tok_clk_src 0 pulse(0 {vdd} {t_log+0.405u} 0.2n 0.2n 4.8n 10n 2)
 Rtok tok_clk_src tok_clk 50
-Vtok_in tok_in 0 pwl(0 0 2.0365u 0 {2.0365u+e} {vdd} 2.0465u {vdd} {2.0465u+e} 0)
-* flag clock twice, latch clock once in the 256 clocks
-Vflag flag_clk_src 0 pulse(0 {vdd} 1.005u 0.2n 0.2n 4.8n 1.28u 2)
+Vtok_in tok_in 0 pulse(0 {vdd} {t_log+0.3965u} 0.2n 0.2n 9.8n 1 1)
+* flag clock and latch clock once each
+Vflag flag_clk_src 0 pulse(0 {vdd} {t_log+0.205u} 0.2n 0.2n 4.8n 10n 1)
 Rflag flag_clk_src flag_clk 50
-Vload load_clk_src 0 pulse(0 {vdd} 1.505u 0.2n 0.2n 4.8n 10n 1)
+Vload load_clk_src 0 pulse(0 {vdd} {t_log+0.305u} 0.2n 0.2n 4.8n 10n 1)
 Rload load_clk_src load_clk 50
 Vcount_high count_high 0 {vdd}
 Vcount_low count_low 0 0
@@ -155,78 +155,51 @@ Cb11 bus11 0 2f
 Cb12 bus12 0 2f
 
 * conv_ctrl: one x8 conversion from START; STOPPED tied high as in array_logic; AZ1 and AZ2 on one net
-Vclk_ctrl clk_ctrl_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 4.8n 10n)
+Vclk_ctrl clk_ctrl_src 0 pulse(0 {vdd} {t_log+5n} 0.2n 0.2n 4.8n 10n)
 Rclk_ctrl clk_ctrl_src clk_ctrl 50
-Vstart start 0 pwl(0 0 12n 0 12.2n {vdd} 22n {vdd} 22.2n 0)
+Vstart start 0 pulse(0 {vdd} {t_log+12n} 0.2n 0.2n 9.8n 1 1)
 Xcontrol clk_ctrl rst_n start count_low count_high count_high c_dir c_en c_clr c_done c_ovr c_tx
 + c_az c_az_b c_az c_az_b c_ramp_en c_ramp_rst c_x8 c_sleep c_sleep_b vddc 0 conv_ctrl
 
-* the array's cells on every clock while awake, as in array_logic: the column-clock gate open,
-* then on its clock the flag and load gates shut, the bus gate open into 14 flops (data toggling
-* each clock), one token-group gate open and 31 shut, and BUSY, full, en_q
-Vclk_s clk_s_src 0 pulse(0 {vdd} 5n 0.2n 0.2n 4.8n 10n)
-Rclk_s clk_s_src clk_s 50
-Vbus_d bus_d 0 pulse(0 {vdd} 7n 0.2n 0.2n 9.8n 20n)
-Xg_col clk_s count_high 0 0 vdds vdds gclk sky130_fd_sc_hd__dlclkp_1
-Xg_flag gclk count_low 0 0 vdds vdds gclk_flag sky130_fd_sc_hd__dlclkp_1
-Xg_load gclk count_low 0 0 vdds vdds gclk_load sky130_fd_sc_hd__dlclkp_1
-Xg_bus gclk count_high 0 0 vdds vdds gclk_bus sky130_fd_sc_hd__dlclkp_1
-Xbus_f0 gclk_bus bus_d rst_n 0 0 vdds vdds qb0 sky130_fd_sc_hd__dfrtp_1
-Xbus_f1 gclk_bus bus_d rst_n 0 0 vdds vdds qb1 sky130_fd_sc_hd__dfrtp_1
-Xbus_f2 gclk_bus bus_d rst_n 0 0 vdds vdds qb2 sky130_fd_sc_hd__dfrtp_1
-Xbus_f3 gclk_bus bus_d rst_n 0 0 vdds vdds qb3 sky130_fd_sc_hd__dfrtp_1
-Xbus_f4 gclk_bus bus_d rst_n 0 0 vdds vdds qb4 sky130_fd_sc_hd__dfrtp_1
-Xbus_f5 gclk_bus bus_d rst_n 0 0 vdds vdds qb5 sky130_fd_sc_hd__dfrtp_1
-Xbus_f6 gclk_bus bus_d rst_n 0 0 vdds vdds qb6 sky130_fd_sc_hd__dfrtp_1
-Xbus_f7 gclk_bus bus_d rst_n 0 0 vdds vdds qb7 sky130_fd_sc_hd__dfrtp_1
-Xbus_f8 gclk_bus bus_d rst_n 0 0 vdds vdds qb8 sky130_fd_sc_hd__dfrtp_1
-Xbus_f9 gclk_bus bus_d rst_n 0 0 vdds vdds qb9 sky130_fd_sc_hd__dfrtp_1
-Xbus_f10 gclk_bus bus_d rst_n 0 0 vdds vdds qb10 sky130_fd_sc_hd__dfrtp_1
-Xbus_f11 gclk_bus bus_d rst_n 0 0 vdds vdds qb11 sky130_fd_sc_hd__dfrtp_1
-Xbus_f12 gclk_bus bus_d rst_n 0 0 vdds vdds qb12 sky130_fd_sc_hd__dfrtp_1
-Xbus_f13 gclk_bus bus_d rst_n 0 0 vdds vdds qb13 sky130_fd_sc_hd__dfrtp_1
-Xbusy_f gclk count_high rst_n 0 0 vdds vdds q_busy sky130_fd_sc_hd__dfrtp_1
-Xfull_f gclk count_low rst_n 0 0 vdds vdds q_full sky130_fd_sc_hd__dfrtp_1
-Xenq_f gclk count_high rst_n 0 0 vdds vdds q_enq sky130_fd_sc_hd__dfrtp_1
-Xg_tok0 gclk count_high 0 0 vdds vdds gclk_tok0 sky130_fd_sc_hd__dlclkp_1
-Xg_tok1 gclk count_low 0 0 vdds vdds gclk_tok1 sky130_fd_sc_hd__dlclkp_1
-Xg_tok2 gclk count_low 0 0 vdds vdds gclk_tok2 sky130_fd_sc_hd__dlclkp_1
-Xg_tok3 gclk count_low 0 0 vdds vdds gclk_tok3 sky130_fd_sc_hd__dlclkp_1
-Xg_tok4 gclk count_low 0 0 vdds vdds gclk_tok4 sky130_fd_sc_hd__dlclkp_1
-Xg_tok5 gclk count_low 0 0 vdds vdds gclk_tok5 sky130_fd_sc_hd__dlclkp_1
-Xg_tok6 gclk count_low 0 0 vdds vdds gclk_tok6 sky130_fd_sc_hd__dlclkp_1
-Xg_tok7 gclk count_low 0 0 vdds vdds gclk_tok7 sky130_fd_sc_hd__dlclkp_1
-Xg_tok8 gclk count_low 0 0 vdds vdds gclk_tok8 sky130_fd_sc_hd__dlclkp_1
-Xg_tok9 gclk count_low 0 0 vdds vdds gclk_tok9 sky130_fd_sc_hd__dlclkp_1
-Xg_tok10 gclk count_low 0 0 vdds vdds gclk_tok10 sky130_fd_sc_hd__dlclkp_1
-Xg_tok11 gclk count_low 0 0 vdds vdds gclk_tok11 sky130_fd_sc_hd__dlclkp_1
-Xg_tok12 gclk count_low 0 0 vdds vdds gclk_tok12 sky130_fd_sc_hd__dlclkp_1
-Xg_tok13 gclk count_low 0 0 vdds vdds gclk_tok13 sky130_fd_sc_hd__dlclkp_1
-Xg_tok14 gclk count_low 0 0 vdds vdds gclk_tok14 sky130_fd_sc_hd__dlclkp_1
-Xg_tok15 gclk count_low 0 0 vdds vdds gclk_tok15 sky130_fd_sc_hd__dlclkp_1
-Xg_tok16 gclk count_low 0 0 vdds vdds gclk_tok16 sky130_fd_sc_hd__dlclkp_1
-Xg_tok17 gclk count_low 0 0 vdds vdds gclk_tok17 sky130_fd_sc_hd__dlclkp_1
-Xg_tok18 gclk count_low 0 0 vdds vdds gclk_tok18 sky130_fd_sc_hd__dlclkp_1
-Xg_tok19 gclk count_low 0 0 vdds vdds gclk_tok19 sky130_fd_sc_hd__dlclkp_1
-Xg_tok20 gclk count_low 0 0 vdds vdds gclk_tok20 sky130_fd_sc_hd__dlclkp_1
-Xg_tok21 gclk count_low 0 0 vdds vdds gclk_tok21 sky130_fd_sc_hd__dlclkp_1
-Xg_tok22 gclk count_low 0 0 vdds vdds gclk_tok22 sky130_fd_sc_hd__dlclkp_1
-Xg_tok23 gclk count_low 0 0 vdds vdds gclk_tok23 sky130_fd_sc_hd__dlclkp_1
-Xg_tok24 gclk count_low 0 0 vdds vdds gclk_tok24 sky130_fd_sc_hd__dlclkp_1
-Xg_tok25 gclk count_low 0 0 vdds vdds gclk_tok25 sky130_fd_sc_hd__dlclkp_1
-Xg_tok26 gclk count_low 0 0 vdds vdds gclk_tok26 sky130_fd_sc_hd__dlclkp_1
-Xg_tok27 gclk count_low 0 0 vdds vdds gclk_tok27 sky130_fd_sc_hd__dlclkp_1
-Xg_tok28 gclk count_low 0 0 vdds vdds gclk_tok28 sky130_fd_sc_hd__dlclkp_1
-Xg_tok29 gclk count_low 0 0 vdds vdds gclk_tok29 sky130_fd_sc_hd__dlclkp_1
-Xg_tok30 gclk count_low 0 0 vdds vdds gclk_tok30 sky130_fd_sc_hd__dlclkp_1
-Xg_tok31 gclk count_low 0 0 vdds vdds gclk_tok31 sky130_fd_sc_hd__dlclkp_1
+* The array's cells on every clock while awake, as array_logic clocks them, each kind once on its
+* own supply and clock, counted n times: open gates (the column-clock gate, the bus gate and the
+* token group's gate that holds the token), each into 14 flops' clock pins; shut gates (flag,
+* load and the other 31 token groups); bus flops with data toggling every clock (BUS_VALID and
+* 13 bits); flops with data still (BUSY, full, en_q)
+.param n_open=3 n_shut=33 n_ftog=14 n_fstill=3
+Vclk_go clk_go_src 0 pulse(0 {vdd} {t_log+5n} 0.2n 0.2n 4.8n 10n)
+Rclk_go clk_go_src clk_go 50
+Vclk_gs clk_gs_src 0 pulse(0 {vdd} {t_log+5n} 0.2n 0.2n 4.8n 10n)
+Rclk_gs clk_gs_src clk_gs 50
+Vclk_ft clk_ft_src 0 pulse(0 {vdd} {t_log+5n} 0.2n 0.2n 4.8n 10n)
+Rclk_ft clk_ft_src clk_ft 50
+Vclk_fs clk_fs_src 0 pulse(0 {vdd} {t_log+5n} 0.2n 0.2n 4.8n 10n)
+Rclk_fs clk_fs_src clk_fs 50
+Vbus_d bus_d 0 pulse(0 {vdd} {t_log+7n} 0.2n 0.2n 9.8n 20n)
+Xg_open clk_go count_high 0 0 vddgo vddgo gclk_open sky130_fd_sc_hd__dlclkp_1
+* 14 flops' clock pins
+Cg_open gclk_open 0 25f
+Xg_shut clk_gs count_low 0 0 vddgs vddgs gclk_shut sky130_fd_sc_hd__dlclkp_1
+Xf_tog clk_ft bus_d rst_n 0 0 vddft vddft q_tog sky130_fd_sc_hd__dfrtp_1
+Xf_still clk_fs count_high rst_n 0 0 vddfs vddfs q_still sky130_fd_sc_hd__dfrtp_1
+Vddgo vddgo_src 0 {vdd}
+Rddgo vddgo_src vddgo 2
+Vddgs vddgs_src 0 {vdd}
+Rddgs vddgs_src vddgs 2
+Vddft vddft_src 0 {vdd}
+Rddft vddft_src vddft 2
+Vddfs vddfs_src 0 {vdd}
+Rddfs vddfs_src vddfs 2
 
 * power meters: supplies, clock sources, bias pins
 Bp_cmp meter_cmp 0 v = -i(vdda_c) * v(vdda_c_src) + i(vm_cmp) * v(vddb)
 Bp_slice meter_slice 0 v = -i(vddd) * v(vddd_src) - i(vclk) * v(clk_src) - i(vtok) * v(tok_clk_src)
 + - i(vflag) * v(flag_clk_src) - i(vload) * v(load_clk_src)
 Bp_ctrl meter_ctrl 0 v = -i(vddc) * v(vddc_src) - i(vclk_ctrl) * v(clk_ctrl_src)
-Bp_gates meter_gates 0 v = -i(vdds) * v(vdds_src) - i(vclk_s) * v(clk_s_src)
+Bp_gates meter_gates 0 v = {n_open} * (-i(vddgo) * v(vddgo_src) - i(vclk_go) * v(clk_go_src))
++ + {n_shut} * (-i(vddgs) * v(vddgs_src) - i(vclk_gs) * v(clk_gs_src))
++ + {n_ftog} * (-i(vddft) * v(vddft_src) - i(vclk_ft) * v(clk_ft_src))
++ + {n_fstill} * (-i(vddfs) * v(vddfs_src) - i(vclk_fs) * v(clk_fs_src))
 Bp_ramp meter_ramp 0 v = -i(vddh_r) * v(vddh_r_src) - i(vdda_r) * v(vdda_r_src)
 Bp_buf meter_buf 0 v = -i(vddh_b) * v(vddh_b_src) - i(vdda_b) * v(vdda_b_src) + i(vm_buf) * v(ib_buf)
 
@@ -237,7 +210,6 @@ Bp_buf meter_buf 0 v = -i(vddh_b) * v(vddh_b_src) - i(vdda_b) * v(vdda_b_src) + 
 
 .control
 set num_threads=1
-tran 50p 2.9u 0 0.1n
 
 * every figure starts invalid; a measure that fails leaves it so and no figure is printed
 let bad = -1e30
@@ -256,12 +228,11 @@ let l8b = bad
 let ctrl_sleep = bad
 let i_pin_ramp = bad
 let i_pin_buf = bad
+let q_tok = bad
 
-* logic over 256 clocks, the ramps over 0.8 us of each window
-meas tran p_cmp avg v(meter_cmp) from=0.3u to=2.86u
-meas tran p_slice avg v(meter_slice) from=0.3u to=2.86u
-meas tran p_ctrl avg v(meter_ctrl) from=0.3u to=2.86u
-meas tran p_gates avg v(meter_gates) from=0.3u to=2.86u
+* analog: the ramps over 0.8 us of each window
+tran 1n 2.9u 0 2n
+meas tran p_cmp avg v(meter_cmp) from=0.5u to=2.7u
 meas tran p_ramp1 avg v(meter_ramp) from=0.5u to=1.3u
 meas tran p_buf1 avg v(meter_buf) from=0.5u to=1.3u
 meas tran p_ramp8 avg v(meter_ramp) from=1.9u to=2.7u
@@ -272,16 +243,26 @@ meas tran l1a find v(line8) at=0.5u
 meas tran l1b find v(line8) at=1.3u
 meas tran l8a find v(line8) at=1.9u
 meas tran l8b find v(line8) at=2.7u
-meas tran ctrl_sleep find v(c_sleep) at=2.8u
 
-foreach m p_cmp p_slice p_ctrl p_gates p_ramp1 p_ramp8 p_buf1 p_buf8 l1a l1b l8a l8b ctrl_sleep i_pin_ramp i_pin_buf
+* logic: 64 clocks
+alterparam t_log=0
+reset
+tran 50p 0.75u 0 0.1n
+meas tran p_slice avg v(meter_slice) from=0.1u to=0.74u
+meas tran p_ctrl avg v(meter_ctrl) from=0.1u to=0.74u
+meas tran p_gates avg v(meter_gates) from=0.1u to=0.74u
+meas tran ctrl_sleep find v(c_sleep) at=0.7u
+meas tran q_tok find v(tok) at=0.41u
+
+foreach m p_cmp p_slice p_ctrl p_gates p_ramp1 p_ramp8 p_buf1 p_buf8 l1a l1b l8a l8b ctrl_sleep i_pin_ramp i_pin_buf q_tok
   if $m < -1e29
     echo "array_power: measure $m did not run"
     quit 1
   end
 end
 
-* the line ramps at both slopes (nominal 78.1 and 625 mV/us) and the sequencer is awake
+* the line ramps at both slopes (nominal 78.1 and 625 mV/us), the sequencer is awake, the token
+* passed through the slice
 let slope_x1_mv_per_us = (l1b - l1a) / 0.8u * 1e-3
 let slope_x8_mv_per_us = (l8b - l8a) / 0.8u * 1e-3
 let slope_ratio = slope_x8_mv_per_us / slope_x1_mv_per_us
@@ -290,8 +271,8 @@ if slope_x1_mv_per_us < 50 or slope_x1_mv_per_us > 110 or slope_ratio < 7 or slo
   print slope_x1_mv_per_us slope_x8_mv_per_us
   quit 1
 end
-if ctrl_sleep > vdd_c / 2
-  echo "array_power: conv_ctrl is asleep, not converting"
+if ctrl_sleep > vdd_c / 2 or q_tok < vdd_c / 2
+  echo "array_power: conv_ctrl asleep or no token in the slice"
   quit 1
 end
 

@@ -12,11 +12,13 @@ def edge(time, at, rise_time=1e-9, high=VDD):
 
 
 def column_run(path, conversions, slope=0.625e6, pixel_reset=1.5, step=0.5e-9, ramp_slope=None, cmp_falls=False,
-               dout_override=None, overrange=(), reset_counts=21.3):
+               dout_override=None, overrange=(), reset_counts=21.3, cmp_high=()):
     """Write a run of the given conversions, each a pixel drop in volts; return the true codes.
 
     Each conversion: ramp released on clock edge k0 (reset window) and k0 + 100 (signal window),
     decisions after a reset phase of reset_counts counts plus 3.7 ns of comparator delay.
+    cmp_high: (conversion, window, since, until) with window 0 (reset) or 1 (signal): CMP also held high
+    from since to until seconds after that window's opening edge, crossing half swing at both.
     """
     count = 400 * len(conversions) + 50
     time = np.arange(0, count * PERIOD, step)
@@ -56,6 +58,10 @@ def column_run(path, conversions, slope=0.625e6, pixel_reset=1.5, step=0.5e-9, r
             bits[bit] += level * ((time >= done_at - 5 * PERIOD) & (time < done_at + 30 * PERIOD))
         if index in overrange:
             ovr += edge(time, done_at - 5 * PERIOD) - edge(time, done_at + 30 * PERIOD)
+        for conversion, window, since, until in cmp_high:
+            if conversion == index:
+                at = starts[window] - 0.5e-9
+                cmp = np.maximum(cmp, edge(time, at + since) - edge(time, at + until))
     names = ["time", "clk", "ramp_rst", "cmp", "pix", "ramp", "done", "ovr"] + [f"dout{bit}" for bit in range(12)]
     columns = [time, clock, ramp_rst, cmp, pix, ramp, done, ovr, *bits]
     with open(path, "w") as out:
@@ -91,7 +97,8 @@ BUS_BITS = 12
 
 
 def array_run(path, steps_by_row, columns=4, lines=None, slope=0.625e6, pixel_reset=1.5, line_start=0.2,
-              reset_counts=12.3, delay=3.7e-9, code_offsets=None, overrange=(), start_offsets=None, missing_word=None):
+              reset_counts=12.3, delay=3.7e-9, code_offsets=None, overrange=(), start_offsets=None, missing_word=None,
+              sleep_until=None, cmp_high_until=None):
     """Write an array run, a row of pixel drops (volts, one a column) per conversion; return the true codes by row.
 
     Clock of 10 ns sampled every 1 ns, edges exactly on the samples. Each row, from clock b: the reset window
@@ -103,6 +110,8 @@ def array_run(path, steps_by_row, columns=4, lines=None, slope=0.625e6, pixel_re
     overrange: (row, column) pairs with BUS_OVR set. missing_word: (row, column) left off the bus.
     start_offsets: {column: lsb} by which the column's line node sits higher from the close of the reset
     window through the signal window.
+    reset_counts: one value, or one a row. sleep_until: SLEEP high from the start, falling there (half swing).
+    cmp_high_until: {(row, column): s} CMP also high from 3 ns before the reset window opens until s into it.
     """
     lines = list(range(columns)) if lines is None else list(lines)
     assert len(lines) == columns and all(len(row) == columns for row in steps_by_row)
@@ -147,7 +156,8 @@ def array_run(path, steps_by_row, columns=4, lines=None, slope=0.625e6, pixel_re
         for column, drop in enumerate(steps):
             pix[column] -= edge(time, (base + 50) * PERIOD, 5 * step, drop)
             pix[column] += edge(time, (base + 145 + columns) * PERIOD, 5 * step, drop)
-            into = reset_counts * PERIOD + delay
+            counts = reset_counts[row] if isinstance(reset_counts, (list, tuple)) else reset_counts
+            into = counts * PERIOD + delay
             decisions = [windows[0][0] * PERIOD + into, windows[1][0] * PERIOD + into + drop / slope]
             counted = []
             for (opens, closes), decision in zip(windows, decisions):
@@ -156,6 +166,11 @@ def array_run(path, steps_by_row, columns=4, lines=None, slope=0.625e6, pixel_re
                 cmp[column] += edge(time, decision - step, 2 * step) - edge(time, closes * PERIOD, 2 * step)
                 counted.append(int(np.floor((decision - opens * PERIOD) / PERIOD)))
             found.append(counted[1] - counted[0])
+            if (row, column) in (cmp_high_until or {}):
+                opens = windows[0][0] * PERIOD
+                until = opens + cmp_high_until[row, column]
+                stale = edge(time, opens - 3e-9 - step, 2 * step) - edge(time, until - step, 2 * step)
+                cmp[column] = np.maximum(cmp[column], stale)
         codes.append(found)
         slot = base + 141
         for column, code in enumerate(found):
@@ -172,8 +187,68 @@ def array_run(path, steps_by_row, columns=4, lines=None, slope=0.625e6, pixel_re
              + [f"cmp{k}" for k in range(columns)] + [f"pix{k}" for k in range(columns)]
              + [f"line{node}" for node in sorted(line)])
     data = [time, clock, ramp_rst, done, bus_valid, bus_ovr, *bus, *cmp, *pix, *(line[node] for node in sorted(line))]
+    if sleep_until is not None:
+        names.append("sleep")
+        data.append(VDD - edge(time, sleep_until - step, 2 * step))
     with open(path, "w") as out:
         out.write(" ".join(names[:1] + [f"v({name})" for name in names[1:]]) + "\n")
         np.savetxt(out, np.array(data).T, fmt="%.9e")
     return codes
 
+
+
+def streak_run(path, codes_by_row, reset_counts=None, line_nodes=("line0", "line8"), slope=78.125e3, line_start=0.2,
+               start_offsets=None, cmp_high=None, early_release=None):
+    """Write a nominal-slope array run, a row of real codes (counts, one a column) per conversion.
+
+    Clock of 10 ns sampled every 1 ns, edges exactly on the samples. Each row, from clock b: RAMP_RST
+    releases the pre-ramp on edge b + 2 for 4 counts, the reset window on b + 10 for 40 counts and the
+    signal window on b + 60 for 80 counts. Column k's CMP rises (half swing) reset_counts[k] counts into
+    the reset window and that plus its code into the signal window, and falls as each window closes.
+    start_offsets: {(row, node): lsb} by which the line node sits higher from the close of the reset
+    window through the signal window. cmp_high: {(row, column, window): s}, window 0 (reset) or 1
+    (signal): CMP also high from 3 ns before that window opens until s into it.
+    early_release: time of one more RAMP_RST release, one count long (the logic's own reset).
+    """
+    columns = len(codes_by_row[0])
+    reset_counts = [12.3 + 0.17 * column for column in range(columns)] if reset_counts is None else reset_counts
+    samples, step = 10, PERIOD / 10
+    row_clocks = 150
+    index = np.arange((5 + row_clocks * len(codes_by_row) + 5) * samples + 1)
+    time = index * step
+    phase = index % samples
+    clock = np.where(phase < 5, VDD, 0.0)
+    clock[(phase == 0) | (phase == 5)] = VDD / 2
+    lsb = slope * PERIOD
+    ramp_rst = np.full_like(time, VDD)
+    if early_release is not None:
+        ramp_rst -= edge(time, early_release, 2 * step) - edge(time, early_release + PERIOD, 2 * step)
+    line = {node: np.full_like(time, line_start) for node in line_nodes}
+    cmp = np.zeros((columns, len(time)))
+    for row, codes in enumerate(codes_by_row):
+        base = 5 + row_clocks * row
+        ramps = [(base + 2, base + 6), (base + 10, base + 50), (base + 60, base + 140)]
+        for opens, closes in ramps:
+            ramp_rst -= edge(time, opens * PERIOD, 2 * step) - edge(time, closes * PERIOD, 2 * step)
+            inside = (index >= opens * samples) & (index < closes * samples)
+            for node in line:
+                line[node][inside] += slope * (index[inside] - opens * samples) * step
+        windows = ramps[1:]
+        for node in line:
+            offset = (start_offsets or {}).get((row, node), 0.0) * lsb
+            line[node][(index >= windows[0][1] * samples) & (index < windows[1][1] * samples)] += offset
+        for column, code in enumerate(codes):
+            decisions = [reset_counts[column], reset_counts[column] + code]
+            for window, ((opens, closes), counts) in enumerate(zip(windows, decisions)):
+                decision = (opens + counts) * PERIOD
+                assert opens * PERIOD < decision < (closes - 1) * PERIOD, "decision outside its window"
+                cmp[column] += edge(time, decision - step, 2 * step) - edge(time, closes * PERIOD, 2 * step)
+                if (row, column, window) in (cmp_high or {}):
+                    since, until = opens * PERIOD - 3e-9, opens * PERIOD + cmp_high[row, column, window]
+                    stale = edge(time, since - step, 2 * step) - edge(time, until - step, 2 * step)
+                    cmp[column] = np.maximum(cmp[column], stale)
+    names = ["time", "clk", "ramp_rst"] + [f"cmp{column}" for column in range(columns)] + list(line)
+    data = [time, clock, ramp_rst, *cmp, *line.values()]
+    with open(path, "w") as out:
+        out.write(" ".join(names[:1] + [f"v({name})" for name in names[1:]]) + "\n")
+        np.savetxt(out, np.array(data).T, fmt="%.9e")

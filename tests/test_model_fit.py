@@ -156,7 +156,11 @@ def decision_table(td=70.0, vth0=5e-3, vth1=2e-3, gain=1.04, x1=78e-6, x8=630e-6
         inside = (time >= base) & (time < base + 16e-6)
         x8r[inside] = VDD if fast else 0.0
         pix[inside] = v_reset
-        az1[(time >= base) & (time < base + 0.3e-6)] = VDD
+        # idle awake before the conversion, switches open for its first counts, then the
+        # auto-zero with a pre-ramp released while the switches are closed
+        az1[(time >= base - 0.4e-6) & (time < base)] = VDD
+        az1[(time >= base + 0.05e-6) & (time < base + 0.3e-6)] = VDD
+        rst[(time >= base + 0.1e-6) & (time < base + 0.25e-6)] = 0
         ramp_az = 0.01
         ramp[(time >= base) & (time < base + 0.5e-6)] = ramp_az
         tx = base + 1.5e-6
@@ -263,3 +267,11 @@ def test_inl_too_short_fails():
 def test_read_model_run_garbled_count_fails():
     with pytest.raises(WaveformError):
         model_fit.read_model_run(LINE.format(i=1, d=12, r="321.5", s="1341.5") + "\nconversions = x", 1)
+
+
+def test_hold_needs_a_pre_ramp():
+    table = decision_table()
+    holds, _, _ = model_fit.events(table, VDD)
+    # one hold a conversion, at the switches' opening after the pre-ramp, never at the start
+    assert len(holds) == 5
+    assert all(abs(hold % 16e-6 - 0.3e-6) < 2e-9 for hold in holds)

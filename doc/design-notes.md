@@ -374,9 +374,10 @@ followed them to 0.86 V and were still falling through the pre-ramp, pulling RAM
 Cramp (a 7.7 mV pre-ramp against 10.4). Closing the switches 8 counts after wake-up was not enough
 at ss_cold, and 16 counts with only 4 before the pre-ramp left G1 climbing from its sleep level
 (180 mV below the auto-zero level at tt) through the pre-ramp: 6.6 counts late at tt. The wake is
-now 16 counts with the switches open and 16 with them closed: reset_lag_counts 0.81, -0.30 and
-1.60 at tt, ss_cold and ff_hot, t_wake_ns 936, 933 and 957 (wakeup, signoff sim of each corner on
-the tree of the commit that made the change, extracted comparator).
+now 16 counts with the switches open and 16 with them closed: reset_lag_counts 0.97, -0.37 and
+1.79 at tt, ss_cold and ff_hot, t_wake_ns 957, 951 and 974 (wakeup, signoff sim of each corner,
+extracted comparator, with the switches opening 6 counts into the hold as described under Array).
+The wake-up at ss_cold keeps 49 ns of its 1000 ns, and the lag at ff_hot 0.2 of its 2 counts.
 
 **g2 droop read on the wrong edge.** After the wake grew by 20 counts, column_x8's droop row read
 0.455 mV at tt: its measures took the first CMP rise after 20.75 us, which now fell in the
