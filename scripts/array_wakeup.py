@@ -14,11 +14,12 @@ import sys
 import numpy as np
 
 try:
-    from . import array_codes, cds_codes, waveform
+    from . import array_codes, cds_codes, waveform, wakeup
 except ImportError:
     import array_codes
     import cds_codes
     import waveform
+    import wakeup
 
 
 def main(argv=None):
@@ -29,6 +30,8 @@ def main(argv=None):
     parser.add_argument("--column", type=int, required=True, help="the far column")
     args = parser.parse_args(argv)
     try:
+        if not 0 <= args.column < len(args.lines):
+            raise waveform.WaveformError(f"column {args.column} is not among the {len(args.lines)} given by --lines")
         table = waveform.read_table(args.table)
         rows = array_codes.bus_rows(table, args.vdd, len(args.lines))
         if len(rows) != 2:
@@ -42,20 +45,7 @@ def main(argv=None):
     except waveform.WaveformError as error:
         print(f"array_wakeup: {error}", file=sys.stderr)
         return 2
-    print(f"dout_woken = {woken.dout}")
-    print(f"dout_awake = {awake.dout}")
-    faults = [f"{name}: {one.fault}" for name, one in (("woken", woken), ("awake", awake)) if one.fault]
-    if faults:
-        print(f"# reset_lag_counts not printed: {'; '.join(faults)}")
-    else:
-        lag = ((woken.reset_decision - woken.reset_start) - (awake.reset_decision - awake.reset_start)) / period
-        print(f"reset_lag_counts = {lag:.2f}")
-    if not faults and abs(woken.dout - awake.dout) > 1:
-        faults.append(f"the woken code differs from the awake code by {woken.dout - awake.dout} counts")
-    if faults:
-        print(f"# t_wake_ns not printed: {'; '.join(faults)}")
-    else:
-        print(f"t_wake_ns = {(woken.reset_decision - wake) * 1e9:.2f}")
+    print("\n".join(wakeup.report(woken, awake, wake, period)))
     return 0
 
 

@@ -122,7 +122,7 @@ def measure(table, vdd, prefix="", first=0, count=None, slope=None, stop_rule=Fa
         for name, start, stop in (("reset", one.reset_start, one.signal_start), ("signal", one.signal_start, one.done)):
             if not stop_rule:
                 armed[name] = start
-                if waveform.value_at(time, cmp, start) > half:
+                if waveform.value_at(time, cmp, start) > half and not one.fault:
                     one.fault = f"CMP is not low when the {name} window opens"
                 continue
             armed[name] = armed_at(time, cmp, half, falls, start, stop, period)

@@ -20,6 +20,25 @@ except ImportError:
     import waveform
 
 
+def report(woken, awake, wake, period, awake_name="awake"):
+    """Figure lines of a woken conversion against an awake one: both codes, the reset lag in
+    counts and the wake-up time, or the plain reason why a figure is not printed."""
+    lines = [f"dout_woken = {woken.dout}", f"dout_awake = {awake.dout}"]
+    faults = [f"{name}: {one.fault}" for name, one in (("woken", woken), ("awake", awake)) if one.fault]
+    if faults:
+        lines.append(f"# reset_lag_counts not printed: {'; '.join(faults)}")
+    else:
+        lag = ((woken.reset_decision - woken.reset_start) - (awake.reset_decision - awake.reset_start)) / period
+        lines.append(f"reset_lag_counts = {lag:.2f}")
+    if not faults and abs(woken.dout - awake.dout) > 1:
+        faults.append(f"the woken code differs from the {awake_name} code by {woken.dout - awake.dout} counts")
+    if faults:
+        lines.append(f"# t_wake_ns not printed: {'; '.join(faults)}")
+    else:
+        lines.append(f"t_wake_ns = {(woken.reset_decision - wake) * 1e9:.2f}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("table")
@@ -37,20 +56,7 @@ def main(argv=None):
     except waveform.WaveformError as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 2
-    print(f"dout_woken = {woken.dout}")
-    print(f"dout_awake = {awake.dout}")
-    if woken.fault or awake.fault:
-        print("# reset_lag_counts not printed: a conversion has no valid decision")
-    else:
-        lag = ((woken.reset_decision - woken.reset_start) - (awake.reset_decision - awake.reset_start)) / period
-        print(f"reset_lag_counts = {lag:.2f}")
-    faults = [f"{name}: {one.fault}" for name, one in (("woken", woken), ("awake", awake)) if one.fault]
-    if not faults and abs(woken.dout - awake.dout) > 1:
-        faults.append(f"the woken code differs from the always-awake code by {woken.dout - awake.dout} counts")
-    if faults:
-        print(f"# t_wake_ns not printed: {'; '.join(faults)}")
-    else:
-        print(f"t_wake_ns = {(woken.reset_decision - wake) * 1e9:.2f}")
+    print("\n".join(report(woken, awake, wake, period, "always-awake")))
     return 0
 
 
