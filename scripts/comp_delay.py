@@ -25,8 +25,8 @@ def decisions(table, vdd):
     ramp, cmp, pix, g1, g2, az2, ramp_rst = (waveform.column(table, name) for name in ("ramp", "cmp", "pix", "g1", "g2", "az2", "ramp_rst"))
     difference = g1 - g2
     rises = waveform.crossings(time, cmp, half, "rise")
-    holds = waveform.crossings(time, az2, half, "fall")
     releases = waveform.crossings(time, ramp_rst, half, "fall")
+    holds = waveform.auto_zero_holds(time, az2, releases, half)
     found, offset = [], None
     for index, hold in enumerate(holds):
         level = waveform.value_at(time, difference, hold - 1e-9)

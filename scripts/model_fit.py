@@ -201,24 +201,11 @@ class Decision:
 
 
 def events(table, vdd):
-    """Times of the auto-zero holds, the ramp's releases and CMP's rises.
-
-    A hold is AZ1 falling after the pre-ramp: a ramp release since AZ1 last rose. AZ1 also falls
-    as a conversion starts from an awake idle, for the 16 counts while the tail bias would come
-    up after sleep; the switches then hold nothing that a decision uses.
-    """
+    """Times of the auto-zero holds (AZ1 falling after the pre-ramp), the ramp's releases and CMP's rises."""
     time, half = table["time"], vdd / 2
-    az1 = waveform.column(table, "az1")
-    falls = waveform.crossings(time, az1, half, "fall")
-    rises = waveform.crossings(time, az1, half, "rise")
     releases = waveform.crossings(time, waveform.column(table, "ramp_rst"), half, "fall")
-    holds = []
-    for fall in falls:
-        earlier = rises[rises < fall]
-        closed_since = earlier[-1] if len(earlier) else time[0]
-        if np.any((releases > closed_since) & (releases < fall)):
-            holds.append(fall)
-    return (np.array(holds), releases, waveform.crossings(time, waveform.column(table, "cmp"), half, "rise"))
+    holds = waveform.auto_zero_holds(time, waveform.column(table, "az1"), releases, half)
+    return holds, releases, waveform.crossings(time, waveform.column(table, "cmp"), half, "rise")
 
 
 def decisions(table, vdd):

@@ -86,3 +86,21 @@ def slope(time, values, start, stop):
     if np.count_nonzero(inside) < 3 or stop <= start:
         raise WaveformError(f"too few points between {start:g} and {stop:g} s for a slope")
     return float(np.polyfit(time[inside], values[inside], 1)[0])
+
+
+def auto_zero_holds(time, az, releases, level):
+    """Times at which the auto-zero switches open to hold: falls of an AZ line after the pre-ramp.
+
+    The pre-ramp releases the ramp while the switches are closed, so a hold is a fall of AZ with
+    a ramp release since AZ last rose. AZ also falls as a conversion starts from an awake idle,
+    for the counts while the tail bias would come up after sleep; that fall holds nothing.
+    """
+    falls = crossings(time, az, level, "fall")
+    rises = crossings(time, az, level, "rise")
+    holds = []
+    for fall in falls:
+        earlier = rises[rises < fall]
+        closed_since = earlier[-1] if len(earlier) else time[0]
+        if np.any((releases > closed_since) & (releases < fall)):
+            holds.append(fall)
+    return np.array(holds)

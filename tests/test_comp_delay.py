@@ -17,9 +17,13 @@ def run(path, delays, cmp_high_at_open=False, level=0.003):
     difference = np.full_like(time, level - 0.05)
     for conversion in range(len(delays) // 2):
         start = conversion * period
-        az2[(time >= start) & (time < start + 0.28e-6)] = 1.8
+        # awake idle before the conversion, switches open for its first counts, then the
+        # auto-zero, whose pre-ramp releases the ramp while the switches are closed
+        az2[(time >= start - 0.08e-6) & (time < start)] = 1.8
+        az2[(time >= start + 0.05e-6) & (time < start + 0.28e-6)] = 1.8
         pre = (time >= start + 0.12e-6) & (time < start + 0.28e-6)
         ramp[pre] = SLOPE * (time[pre] - start - 0.12e-6)
+        ramp_rst[pre] = 0
         ramp[(time >= start + 0.28e-6) & (time < start + 0.36e-6)] = SLOPE * 0.16e-6
         difference[(time >= start) & (time < start + 0.28e-6)] = level
         for window, (opens, closes) in enumerate([(0.44e-6, 1.08e-6), (1.2e-6, 1.9e-6)]):
