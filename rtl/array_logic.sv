@@ -48,7 +48,7 @@ module array_logic #(
       .RAMP_RST(RAMP_RST), .X8_OUT(X8_OUT), .SLEEP(SLEEP), .SLEEP_B(SLEEP_B));
 
   // Column clock: stopped only asleep with no row to convert, load or read. It opens with START,
-  // on the edge that wakes the sequencer, 44 counts before the first window, so every
+  // on the edge that wakes the sequencer, 64 counts before the first window, so every
   // synchroniser runs well before it; it opens under reset as the column's gates do.
   wire col_clk;
   clock_gate col_gate (

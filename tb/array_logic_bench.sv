@@ -16,9 +16,9 @@ module array_logic_bench #(
     parameter int N = 512
 );
   localparam int L_RST = 64, L_SIG_X1 = 1248, L_SIG_X8 = 200;
-  localparam int CONV_COUNTS = 138;         // START edge to the signal window, in counts
+  localparam int CONV_COUNTS = 158;         // START edge to the signal window, in counts
   localparam int CONV_X8 = CONV_COUNTS + L_SIG_X8;
-  localparam int FIRST_WINDOW = 44;         // START edge to the reset window
+  localparam int FIRST_WINDOW = 64;         // START edge to the reset window
   localparam real LSB_X1 = 0.78125e-3;      // pixel step of one code, nominal slope
   localparam real LSB_X8 = 6.25e-3;         // and with X8
   localparam int RING = 8;                  // rows converted and not yet read, at most
