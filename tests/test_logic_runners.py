@@ -31,7 +31,7 @@ cat "$(cat "$f")" || exit 4
 exit "${FAKE_VVP_RC:-0}"
 """
 
-RTL = ["clock_gate.sv", "column_counter.sv", "conv_ctrl.sv", "column_logic.sv"]
+RTL = ["clock_gate.sv", "column_counter.sv", "conv_ctrl.sv", "column_logic.sv", "array_column.sv", "array_logic.sv"]
 KIT = Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
 # the tools the runners call besides the simulator
 TOOLS = ["bash", "cat", "dirname", "grep", "mkdir", "rm", "sed", "tail", "basename"]
@@ -47,7 +47,7 @@ def project(tmp_path):
         shutil.copy(ROOT / "tb" / name, proj / "tb" / name)
     (proj / "rtl").mkdir()
     (proj / "flow").mkdir()
-    sources = [proj / "rtl" / n for n in RTL] + [proj / "flow" / "synth.ys"]
+    sources = [proj / "rtl" / n for n in RTL] + [proj / "flow" / "synth.ys", proj / "array_logic.mk"]
     for src in sources:
         src.write_text("// stand-in\n")
         os.utime(src, (1_000_000, 1_000_000))
@@ -56,6 +56,8 @@ def project(tmp_path):
     (logic / "column_counter.syn.v").write_text(
         "/* stand-in */\nmodule column_counter(CLK, \\Q[0] );\nendmodule\n")
     (logic / "conv_ctrl.syn.v").write_text("module conv_ctrl(CLK);\nendmodule\n")
+    (logic / "array_logic.syn.v").write_text(
+        "/* stand-in */\nmodule array_logic(CLK, \\CMP[7] );\nendmodule\n")
     for net in logic.glob("*.syn.v"):
         os.utime(net, (2_000_000, 2_000_000))
     kit = tmp_path / "pdk" / KIT
@@ -237,3 +239,17 @@ def test_reset_unknown_kit_fails(project, tmp_path):
             PDK_ROOT=str(tmp_path / "nokit"))
     assert r.returncode != 0
     assert "cell models" in r.stderr
+
+
+def test_reset_missing_array_netlist_fails(project):
+    (project[0] / "build" / "logic" / "array_logic.syn.v").unlink()
+    r = run(project, "logic_reset.sh", reset_logs("reset_clean.log", "reset_clean.log"))
+    assert r.returncode != 0 and "array_logic.syn.v missing" in r.stderr
+
+
+def test_reset_array_netlist_of_other_width_fails(project):
+    net = project[0] / "build" / "logic" / "array_logic.syn.v"
+    net.write_text("module array_logic(CLK, \\CMP[7] , \\CMP[8] );\nendmodule\n")
+    os.utime(net, (2_000_000, 2_000_000))
+    r = run(project, "logic_reset.sh", reset_logs("reset_clean.log", "reset_clean.log"))
+    assert r.returncode != 0 and "eight columns" in r.stderr
