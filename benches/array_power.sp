@@ -1,8 +1,8 @@
 array_power: power of one column with its 1/512 share of the array, counting, x1 and x8
-* Two transients of one circuit. The analog one (2.9 us, logic held still): the shared ramp
+* Two transients of one circuit. The analog one (1.9 us, logic held still): the shared ramp
 * source and buffer awake, the source into its reset switch, ramping at x1 from 0.3 us and, after a
-* reset with X8 set, at x8 from 1.7 us, into the line: the RC ladder with its 512 comparators, 504
-* as the bundle, 7 as the small bundle and the measured one; each ramp window averaged over 0.8 us.
+* reset with X8 set, at x8 from 1.25 us, into the line: the RC ladder with its 512 comparators, 504
+* as the bundle, 7 as the small bundle and the measured one; each ramp window averaged over 0.4 us.
 * The measured comparator is held in auto-zero as in power, at least what it draws in a window;
 * the others convert (switches open at 0.2 us). The logic one (0.75 us, alterparam of t_log): the
 * column slice (array_column on the kit's cells) counts up at 100 MHz through 64 clocks, with its
@@ -63,17 +63,17 @@ XMbuf_diode nbuf nbuf vddbh vddbh sky130_fd_pr__pfet_g5v0d10v5 W=20 L=4 nf=1 ad=
 XMbuf_out ib_buf_m nbuf vddbh vddbh sky130_fd_pr__pfet_g5v0d10v5 W=20 L=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 m=1
 Vm_buf ib_buf_m ib_buf 0
 
-* sequence, through a cell's drive: awake; x1 ramp from 0.3 us; reset and X8 at 1.4 us;
-* x8 ramp from 1.7 us; the converting columns' switches open at 0.2 us
+* sequence, through a cell's drive: awake; x1 ramp from 0.3 us; reset at 0.95 us and X8 at 1.0 us;
+* x8 ramp from 1.25 us; the converting columns' switches open at 0.2 us
 .param e=0.2n
 Vhigh high_src 0 {vdd}
 Vlow low_src 0 0
 Rsleep low_src sleep 200
 Rsleep_b high_src sleep_b 200
 Rramp_en high_src ramp_en 200
-Vrst rst_src 0 pwl(0 {vdd} 0.3u {vdd} {0.3u+e} 0 1.4u 0 {1.4u+e} {vdd} 1.7u {vdd} {1.7u+e} 0)
+Vrst rst_src 0 pwl(0 {vdd} 0.3u {vdd} {0.3u+e} 0 0.95u 0 {0.95u+e} {vdd} 1.25u {vdd} {1.25u+e} 0)
 Rramp_rst rst_src ramp_rst 200
-Vx8 x8_src 0 pwl(0 0 1.45u 0 {1.45u+e} {vdd})
+Vx8 x8_src 0 pwl(0 0 1.0u 0 {1.0u+e} {vdd})
 Rx8 x8_src x8 200
 
 Xramp vddh_r vdda_r 0 ib_ramp x8 ramp_en ramp_rst sleep sleep_b ramp_int ramp_gen_array
@@ -230,19 +230,19 @@ let i_pin_ramp = bad
 let i_pin_buf = bad
 let q_tok = bad
 
-* analog: the ramps over 0.8 us of each window
-tran 1n 2.9u 0 2n
-meas tran p_cmp avg v(meter_cmp) from=0.5u to=2.7u
-meas tran p_ramp1 avg v(meter_ramp) from=0.5u to=1.3u
-meas tran p_buf1 avg v(meter_buf) from=0.5u to=1.3u
-meas tran p_ramp8 avg v(meter_ramp) from=1.9u to=2.7u
-meas tran p_buf8 avg v(meter_buf) from=1.9u to=2.7u
-meas tran i_pin_ramp avg i(vm_ramp) from=0.5u to=1.3u
-meas tran i_pin_buf avg i(vm_buf) from=0.5u to=1.3u
+* analog: the ramps over 0.4 us of each window
+tran 1n 1.9u 0 2n
+meas tran p_cmp avg v(meter_cmp) from=0.5u to=1.85u
+meas tran p_ramp1 avg v(meter_ramp) from=0.5u to=0.9u
+meas tran p_buf1 avg v(meter_buf) from=0.5u to=0.9u
+meas tran p_ramp8 avg v(meter_ramp) from=1.45u to=1.85u
+meas tran p_buf8 avg v(meter_buf) from=1.45u to=1.85u
+meas tran i_pin_ramp avg i(vm_ramp) from=0.5u to=0.9u
+meas tran i_pin_buf avg i(vm_buf) from=0.5u to=0.9u
 meas tran l1a find v(line8) at=0.5u
-meas tran l1b find v(line8) at=1.3u
-meas tran l8a find v(line8) at=1.9u
-meas tran l8b find v(line8) at=2.7u
+meas tran l1b find v(line8) at=0.9u
+meas tran l8a find v(line8) at=1.45u
+meas tran l8b find v(line8) at=1.85u
 
 * logic: 64 clocks
 alterparam t_log=0
@@ -263,8 +263,8 @@ end
 
 * the line ramps at both slopes (nominal 78.1 and 625 mV/us), the sequencer is awake, the token
 * passed through the slice
-let slope_x1_mv_per_us = (l1b - l1a) / 0.8u * 1e-3
-let slope_x8_mv_per_us = (l8b - l8a) / 0.8u * 1e-3
+let slope_x1_mv_per_us = (l1b - l1a) / 0.4u * 1e-3
+let slope_x8_mv_per_us = (l8b - l8a) / 0.4u * 1e-3
 let slope_ratio = slope_x8_mv_per_us / slope_x1_mv_per_us
 if slope_x1_mv_per_us < 50 or slope_x1_mv_per_us > 110 or slope_ratio < 7 or slope_ratio > 9
   echo "array_power: the line does not ramp at x1 and x8"

@@ -1,28 +1,28 @@
 array_wakeup: the array's first conversion after sleep, against the next one awake
 * The array sleeps from reset (the logic's sleep state as the operating point) and is woken by the
-* START taken at 1.5 us; SLEEP_EN falls during that conversion, so the array stays awake for the
-* second START at 5.2 us. Both rows convert the same pixel levels with the eightfold ramp, a 0.7 V
+* START taken at 0.8 us; SLEEP_EN falls during that conversion, so the array stays awake for the
+* second START at 4.5 us. Both rows convert the same pixel levels with the eightfold ramp, a 0.7 V
 * step in every column, so a ramp still settling after wake-up shows in the first row's codes.
 
 .param vdd=1.8 vdd_pix=3.3
 .include array_bench.inc
 
-Vsleep_en sleep_en 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+Vsleep_en sleep_en 0 pwl(0 {vdd} 1.3u {vdd} 1.301u 0)
 Vrst rst_n 0 pwl(0 0 47n 0 47.2n {vdd})
 Vx8 x8 0 {vdd}
-Vstart start 0 pwl(0 0 1.497u 0 1.4972u {vdd} 1.507u {vdd} 1.5072u 0
-+ 5.197u 0 5.1972u {vdd} 5.207u {vdd} 5.2072u 0)
+Vstart start 0 pwl(0 0 0.797u 0 0.7972u {vdd} 0.807u {vdd} 0.8072u 0
++ 4.497u 0 4.4972u {vdd} 4.507u {vdd} 4.5072u 0)
 
 * floating-diffusion levels: PIX is about 0.115 V above FD
-Vfd0 fd0_src 0 pwl(0 1.685 2.785u 1.685 2.795u 0.985 5.200u 0.985 5.210u 1.685 6.485u 1.685 6.495u 0.985)
-Vfd1 fd1_src 0 pwl(0 1.085 2.785u 1.085 2.795u 0.385 5.200u 0.385 5.210u 1.085 6.485u 1.085 6.495u 0.385)
-Vfd2 fd2_src 0 pwl(0 1.385 2.785u 1.385 2.795u 0.685 5.200u 0.685 5.210u 1.385 6.485u 1.385 6.495u 0.685)
-Vfd3 fd3_src 0 pwl(0 1.235 2.785u 1.235 2.795u 0.535 5.200u 0.535 5.210u 1.235 6.485u 1.235 6.495u 0.535)
-Vfd4 fd4_src 0 pwl(0 1.535 2.785u 1.535 2.795u 0.835 5.200u 0.835 5.210u 1.535 6.485u 1.535 6.495u 0.835)
-Vfd5 fd5_src 0 pwl(0 1.135 2.785u 1.135 2.795u 0.435 5.200u 0.435 5.210u 1.135 6.485u 1.135 6.495u 0.435)
-Vfd6 fd6_src 0 pwl(0 1.585 2.785u 1.585 2.795u 0.885 5.200u 0.885 5.210u 1.585 6.485u 1.585 6.495u 0.885)
-Vfd7 fd7_src 0 pwl(0 1.285 2.785u 1.285 2.795u 0.585 5.200u 0.585 5.210u 1.285 6.485u 1.285 6.495u 0.585)
-Vfdb fdb_src 0 pwl(0 1.385 2.785u 1.385 2.795u 0.985 5.200u 0.985 5.210u 1.385 6.485u 1.385 6.495u 0.985)
+Vfd0 fd0_src 0 pwl(0 1.685 2.085u 1.685 2.095u 0.985 4.5u 0.985 4.51u 1.685 5.785u 1.685 5.795u 0.985)
+Vfd1 fd1_src 0 pwl(0 1.085 2.085u 1.085 2.095u 0.385 4.5u 0.385 4.51u 1.085 5.785u 1.085 5.795u 0.385)
+Vfd2 fd2_src 0 pwl(0 1.385 2.085u 1.385 2.095u 0.685 4.5u 0.685 4.51u 1.385 5.785u 1.385 5.795u 0.685)
+Vfd3 fd3_src 0 pwl(0 1.235 2.085u 1.235 2.095u 0.535 4.5u 0.535 4.51u 1.235 5.785u 1.235 5.795u 0.535)
+Vfd4 fd4_src 0 pwl(0 1.535 2.085u 1.535 2.095u 0.835 4.5u 0.835 4.51u 1.535 5.785u 1.535 5.795u 0.835)
+Vfd5 fd5_src 0 pwl(0 1.135 2.085u 1.135 2.095u 0.435 4.5u 0.435 4.51u 1.135 5.785u 1.135 5.795u 0.435)
+Vfd6 fd6_src 0 pwl(0 1.585 2.085u 1.585 2.095u 0.885 4.5u 0.885 4.51u 1.585 5.785u 1.585 5.795u 0.885)
+Vfd7 fd7_src 0 pwl(0 1.285 2.085u 1.285 2.095u 0.585 4.5u 0.585 4.51u 1.285 5.785u 1.285 5.795u 0.585)
+Vfdb fdb_src 0 pwl(0 1.385 2.085u 1.385 2.095u 0.985 4.5u 0.985 4.51u 1.385 5.785u 1.385 5.795u 0.985)
 
 * the logic's reset state as the operating point, so the blocks start asleep
 .ic v(sleep)={vdd} v(sleep_b)=0 v(az1)=0 v(az1_b)={vdd} v(az2)=0 v(az2_b)={vdd} v(ramp_en)=0
@@ -38,7 +38,7 @@ Vfdb fdb_src 0 pwl(0 1.385 2.785u 1.385 2.795u 0.985 5.200u 0.985 5.210u 1.385 6
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 9.0u 0 2n
+tran 0.5n 8.3u 0 2n
 wrdata array_wakeup.txt v(sleep) v(clk) v(ramp_rst) v(done) v(busy) v(bus_valid) v(bus_ovr)
 + v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5) v(bus6) v(bus7) v(bus8) v(bus9) v(bus10) v(bus11)
 + v(cmp0) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp6) v(cmp7)

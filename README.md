@@ -25,48 +25,55 @@ regular-threshold sleep devices cut every leakage path (dual-threshold transisto
 
 ## Results
 
-From CI of commit 7a811b8 on a clean clone (`bash .ci/run`, 18.7 minutes): `signoff run
-signoff/column.toml` ends SIGNOFF PASS and `signoff run signoff/comparator.toml` ends SIGNOFF
-PASS; signoff/pending is empty. The comparator is drawn (layout/comparator.tcl) and every column
-bench simulates its extracted netlist, capacitance only; the ramp source is its schematic and the
-counter and control are synthesised onto the kit's cells, so signoff reports these rows "on the
-schematic". The auto-zero loop rows come from az_loop, which builds the comparator from its four
-schematic blocks so that each loop can be opened between them. inl and model_agreement come from
-the real-number model, fitted at each corner to block simulations that the model bench makes.
-Noise is an estimate from .noise. The datasheet (doc/) lists every row with its value, corner and
-source from the same run.
+From CI of commit @RUN@ on a clean clone (`bash .ci/run`, @MIN@ minutes): `signoff run
+signoff/column.toml` ends SIGNOFF PASS, `signoff run signoff/comparator.toml` ends SIGNOFF PASS,
+and `signoff run signoff/array.toml` ends SIGNOFF OPEN, every row it misses being on the list of
+open items (signoff/pending), which holds the array's alone. The comparator is drawn
+(layout/comparator.tcl) and every column bench simulates its extracted netlist, capacitance only;
+the ramp source is its schematic and the counter and control are synthesised onto the kit's
+cells, so signoff reports these rows "on the schematic". The auto-zero loop rows come from
+az_loop, which builds the comparator from its four schematic blocks so that each loop can be
+opened between them. inl and model_agreement come from the real-number model, fitted at each
+corner to block simulations that the model bench makes. Noise is an estimate from .noise.
 
 | row | limit | worst value | where | status |
 |---|---|---|---|---|
 | conv_x8_tt: CDS code error, x8 ramp, five levels | 1 LSB | 0 LSB | tt | met |
-| conv_x8: the same at every corner | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | met |
-| conv_x8_mismatch: the same, 8 mismatch samples | 1 LSB | 1 LSB | tt sample 6 | met |
+| conv_x8: the same at every corner | 1 LSB | 0 LSB | every corner | met |
+| conv_x8_mismatch: the same, 8 mismatch samples | 1 LSB | 0 LSB | every sample | met |
 | az_stability: auto-zero loop phase margin (schematic blocks) | at least 45 deg | 88.8 deg | ff_hot | met |
 | noise_cds: noise of one CDS code, pixel-referred, extracted comparator | 300 uV | 214.0 uV | ff_hot | met |
 | noise_cds_stretch | 200 uV (stretch) | 214.0 uV | ff_hot | missed, stretch |
-| delay_variation: comparator delay spread, nominal slope, extracted | 10 ns | 5.53 ns | ss_cold | met |
-| inl: endpoint INL of a 1024-code nominal-slope sweep, on the model, noise off | 1 LSB | 0.061 LSB | ff_hot | met |
-| model_agreement: model against transistors, five x8 codes | 1 LSB | 1 LSB | tt, ff_hot | met |
-| offset_sigma_stretch: residual offset, 20 samples | 1 mV (stretch) | 0.87 mV | tt | met, stretch |
+| delay_variation: comparator delay spread, nominal slope, extracted | 10 ns | 6.96 ns | ss_cold | met |
+| inl: endpoint INL of a 1024-code nominal-slope sweep, on the model, noise off | 1 LSB | 0.062 LSB | ff_hot | met |
+| model_agreement: model against transistors, five x8 codes | 1 LSB | 0 LSB | every corner | met |
+| offset_sigma_stretch: residual offset, 20 samples | 1 mV (stretch) | 0.61 mV | tt | met, stretch |
 | sleep_current: comparator (extracted) and ramp source | 40 nA | 13.8 nA | ff_hot | met |
 | counter_leakage: reported beside it, clock stopped | - | 11.1 nA | ff_hot | reported |
-| wakeup: to the first valid decision | 1000 ns | 947 ns | ss_cold | met |
+| wakeup: to the first valid decision, from the sleep state | 1000 ns | 951 ns | ss_cold | met |
 | column_power: comparator, ramp source and counter | 90 uW | 67.7 uW | tt | met |
-| logic_bench: failed checks of the logic's bench around the model (RTL) | 0 | 0 of 5571 | - | met |
-| logic_reset: outputs unknown after reset, RTL and synthesised gates | 0 | 0 | - | met |
-| flow_setup_slack: routed logic, slow and fast corners, 5% derate | at least 0 ns | 1.269 ns | slow | met |
-| flow_hold_slack: the same | at least 0 ns | 0.127 ns | fast | met |
-| flow_violations: routing and antenna violations of the routed logic | 0 | 0 | - | met |
-| project rows of signoff/column.toml (reset decision, nominal-slope code, held G2 droop, inner auto-zero loop, margin over samples) | - | - | every corner and sample | met |
-| comparator: delay_variation on the comparator alone (signoff/comparator.toml) | 10 ns | 3.69 ns | ss_cold | met |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0 | - | met |
+| flow_setup_slack, flow_hold_slack: routed logic, slow and fast corners, 5% derate | at least 0 ns | 1.272 ns, 0.148 ns | - | met |
+| flow_violations: routing and antenna violations | 0 | 0 | - | met |
+| wake_reset_lag: woken reset decision against an always-awake column's | within 2 counts | 1.79 counts | ff_hot | met |
+| logic_sleep_clocked: counter and control asleep, CLK running at 100 MHz | - | 10.75 uW | tt | reported |
+| column_power_delivered: the column with its own conversion control | - | 104.4 uW | tt | reported |
+| other project rows of signoff/column.toml (reset decision, nominal-slope code, held G2 droop, inner auto-zero loop, margin over samples) | - | - | every corner and sample | met |
+| comparator: delay_variation on the comparator alone (signoff/comparator.toml) | 10 ns | 2.42 ns | ss_cold | met |
 
-The model's codes meet the transistors' to within one count because the model's decisions fall
-on the clock grid a little apart from the transistors' (the first conversion after wake-up most);
-before quantisation its codes agree within 0.043 LSB at every corner (model bench,
-agreement_real_lsb). The model records (`make model-records`, doc/model-records.md: model,
-parameters fitted at tt, commit 1e554c8) give no missing code over 0 to 1023, a worst DNL of
-0.05 LSB at the method's 1/16 LSB resolution, and a code noise of 119 to 127 uV against the
-comparator's share of 121 uV.
+Two figures need a word. The specification's column power names the comparator, ramp source and
+counter, and is met as written (67.7 uW); column_logic, as delivered, also holds its own
+conversion control, which brings the column to 104.4 uW. In the array the control is once per
+array. And nothing in the column's logic stops its clock in sleep: a single column must have its
+clock stopped while it sleeps, since with CLK running its counter and control draw 10.75 uW
+(about 6 uA), against the counter's 11.1 nA of leakage with the clock stopped. The array stops
+its columns' clock with one clock gate.
+
+The model's codes meet the transistors' at every corner (model bench). The model records (`make
+model-records`, doc/model-records.md: model, parameters fitted at tt, commit 1e554c8) give no
+missing code over 0 to 1023, a worst DNL of 0.05 LSB at the method's 1/16 LSB resolution, and a
+code noise of 119 to 127 uV against the comparator's share of 121 uV; they were made before the
+wake-up and auto-zero timing of this release and were not made again.
 
 All four planted faults are caught: tests/faults/cramp_unit_on_pix.patch (a ramp coupling unit
 wired to PIX in layout and schematic alike) by conv_x8_tt; tests/faults/ramp_cascode_gate_on_ramp.patch
@@ -74,7 +81,47 @@ wired to PIX in layout and schematic alike) by conv_x8_tt; tests/faults/ramp_cas
 counter's stop rule armed by one low read) by logic_bench; and
 tests/faults/comparator_cross_wire.patch (one unit of the input pair with its drain on OUT1) by the
 comparator's LVS. The crossings of the specification's ranges are recorded in the Crossings run
-document, section Results (commit 2c91786): every binding row met.
+document, section Results (commit 2c91786); they were made before the auto-zero switches opened
+together, the coupling capacitors moved onto one centroid and the wake-up grew to 32 counts, and
+were not run again for this release.
+
+## The array
+
+The array is the column's next form: 512 columns on one shared ramp source and one ramp line
+buffer, so the per-column 6 pF ramp source and its share of the noise and of the column-to-column
+gain spread leave the column. Each column keeps its drawn comparator and its counter; its Cramp
+hangs on the shared line RAMP_L. A sensor 1024 columns wide places one array above and one below
+the pixels.
+
+```
+ VDDH (pixel supply)                                            ramp line RAMP_L, 21.6 mm, 300 ohm
+ ramp_gen_array                      ramp_buffer                   line0 --+-------+--- ... ---+ line8
+   IB_RAMP -> degenerated thick-oxide  RAMP_L = RAMP_INT + V_SHIFT         |       |           |
+   pfet mirror, x1/x8 branches,  ----> (0.47 V), folded cascode,         Cramp   Cramp       Cramp
+   C_int 776 pF, reset to VSSA         class-AB output, sleeps           col 0   col 1  ..  col 511
+                                                                          comparator (drawn) -> CMP
+ array_logic (SystemVerilog): conv_ctrl once; a column_counter, a 13-bit latch (code and OVR) and a
+   token stage a column; the token puts one column a clock on BUS[11:0]; the latches load once the
+   token has passed the last column and START waits while they are full (BUSY); one clock gate
+   stops the columns' clock in sleep
+```
+
+| block | file | what it is |
+|---|---|---|
+| ramp_gen_array | xschem/ramp_gen_array.sch (typed by xschem/ramp_gen_array_sch.py) | ramp source on VDDH: ten 12.6 kohm-degenerated thick pfets (two the diode, eight the branches), x8 steering as the column's, C_int of 522 MIM units, 200 um reset switch to VSSA, level shifters from the 1.8 V logic |
+| ramp_buffer | xschem/ramp_buffer.sch | line buffer on VDDH: thick pfet input pair whose tail feeds between two resistors so the loop holds RAMP_L at RAMP_INT plus V_SHIFT, folded cascode, class-AB output |
+| array_logic | rtl/array_logic.sv, rtl/array_column.sv | the logic of N columns (512 in the product, 8 in the transistor benches) |
+
+The array benches simulate eight columns on transistors at both ends and along the line (the line
+as an RC ladder of eight sections), and stand in for the other 504 with one bundle typed from the
+extracted comparator with every kit device at m=504 (scripts/bundle_netlist.py; its check at
+seven against seven simulated columns is the Array bundle record in doc/). signoff/array.toml
+holds the array's own rows, with the budgets of the array's plan.
+
+Results of the array's first cut, from the same CI run (signoff/array.toml, the project's own rows
+with the budgets of the array's plan, schematic ramp source and buffer, extracted comparators):
+
+@ARRAY_TABLE@
 
 ## Running it
 
@@ -93,8 +140,15 @@ Set up and pass the tests (the measurement scripts' tests and the logic's Icarus
 
     make test
 
-`make signoff` runs the whole sign-off of signoff/column.toml and signoff/comparator.toml at every
-corner and mismatch sample; `make layout` draws the comparator into build/gds/ with Magic;
+Run the array's first cut at the typical corner, printing the codes of two rows read from its
+bus (eight simulated columns, the bundle of 504 and the shared ramp source and buffer):
+
+    make array-sim
+
+`make signoff` runs the whole sign-off of signoff/column.toml at every corner and mismatch sample
+(`signoff run signoff/array.toml` and `signoff run signoff/comparator.toml` do the same for the
+array and the drawn comparator); `make bundle-check` checks the array's bundle of columns once
+against seven simulated columns (the Array bundle record in doc/); `make layout` draws the comparator into build/gds/ with Magic;
 `make logic-test` runs the logic's Icarus benches (the directed ones, the self-checking bench
 around the model and the reset test); `make flow` takes the logic through the kit's OpenROAD flow
 to a routed layout and prints its slack and violations (the Flow record in doc/). `make crossings`
@@ -116,15 +170,16 @@ bench, schematic, ff_hot).
 
 | folder | contents |
 |---|---|
-| xschem/ | one schematic and symbol for each analog block, and the comparator and column levels |
+| xschem/ | one schematic and symbol for each analog block, the comparator and column levels, and the array's ramp source and buffer |
 | layout/ | the comparator drawn in Magic Tcl with the kit's device generators |
 | crossings/ | the crossings configuration, run by `make crossings` outside CI |
-| rtl/ | conversion control, counter, clock gate and column_logic, the logic's top |
+| rtl/ | conversion control, counter, clock gate and column_logic, the logic's top; array_logic and its column slice |
 | model/ | the real-number SystemVerilog model of the ramp source, comparator and pixel around the RTL, and its run bench |
 | benches/ | one ngspice deck for each bench of the sign-off, the model's block decks in benches/model/, block benches in benches/blocks/, and the logic's d_cosim wrappers |
 | tb/ | the logic's Icarus benches: directed benches, the self-checking bench around the model, the reset test |
 | scripts/ | measurement, the model bench and report reading in Python (numpy, scipy), tested under tests/ |
 | flow/ | Yosys synthesis of the logic onto sky130_fd_sc_hd, and the kit's OpenROAD flow (config, SDC, one script) |
-| signoff/ | the locked limits, the configuration and the open items |
+| signoff/ | the locked limits, the configurations of the column, the comparator and the array, and the open items |
+| checks/ | the bundle check's configuration, run by `make bundle-check` outside CI |
 | tests/ | pytest tests; cases/ for their inputs, faults/ for planted faults (circuit, layout and logic patches) |
 | doc/ | datasheet, design review, review status, design notes, flow record, crossings, plots |

@@ -1,9 +1,9 @@
 # Review status
 
-The status of each finding of the design review (Design review, all three tables), with the test
-or run that shows it. Figures come from CI of commit a194719 on a clean clone, where every column
-bench simulates the extracted comparator with the schematic ramp source, unless a line says
-otherwise.
+The status of each finding of the design review (Design review, all its tables), with the test
+or run that shows it. Figures of R1 to V5 come from CI of commit a194719 on a clean clone, where
+every column bench simulates the extracted comparator with the schematic ramp source, unless a
+line says otherwise; figures of W1 to A5 come from CI of commit @RUN@ on a clean clone.
 
 | id | finding | shown by | status |
 |---|---|---|---|
@@ -24,3 +24,13 @@ otherwise.
 | V3 | auto-zero switches not regular-threshold | nfet_01v8 W 4 and pfet_01v8 W 8; signoff/comparator.toml delay spread 3.69 ns at ss_cold on the extracted comparator alone (a 1.1 V pixel step during auto-zero included); wakeup at ss_cold 947 ns with equal codes; held G2 moves 0.035 mV at most between the decisions of the 0.75 V nominal conversion (ff_hot) | closed |
 | V4 | no near-full-scale code at nominal slope | column_x8's nominal conversion is a 0.75 V step: code error 0 LSB at every corner, at most 1 LSB over 8 samples; G2 droop row met (0.026 to 0.036 mV) | closed |
 | V5 | unequal ramp reset holds | tb/column_logic_tb.sv checks that RAMP_EN rises 8 counts before each window with RAMP_RST high; the switch itself still closes 30 counts before the signal window, because with 8 the comparator did not recover after a full-overdrive decision at ss_cold (comp_delay at ss_cold, a signoff sim run of the tree just before commit 1fe991e) | closed |
+| W1 | sleep with the clock running | logic_sleep bench: counter and control asleep with CLK at 100 MHz draw 10.75 uW at tt (reported row logic_sleep_clocked); README and datasheet state that a single column needs its clock stopped in sleep; array_logic stops the columns' clock with one gate, and array_sleep counts that gate and conv_ctrl with CLK running: 19.8 nA a column at ff_hot (limit 40) | closed |
+| W2 | column power without the sequencer | power bench: 67.7 uW as the specification's row names it, 104.4 uW with the column's own conv_ctrl (reported row column_power_delivered); array_power counts conv_ctrl's 1/512 share: 58.5 uW a column at tt | closed |
+| W3 | wake-up from a state that sleep never leaves | wakeup starts from the sleep state's operating point; the wake is 16 counts with the switches open and 16 closed; rows wakeup 951 ns at ss_cold and wake_reset_lag -0.37 to 1.79 counts over the three corners | closed |
+| W4 | auto-zero switch notes untrue, trip error untraced | traced to the 20 ns between the two switch openings (Design notes, Auto-zero and wake-up); both open on one edge: comparator_decide trip error 0.21 mV at slow_cold (2.5 mV before); notes beside the switches rewritten | closed |
+| W5 | Cpix and Cramp on separate centroids | one centroid for Cpix, Cramp and Cm (Comparator layout, Coupling capacitors, with the centroids read from the GDS); PIX and RAMP couplings to G1 23.70 and 23.65 fF; signoff/comparator.toml SIGNOFF PASS, delay spread 2.42 ns on the comparator alone | closed |
+| A1 | both ramps from one start | RAMP_INT resets to VSSA and the buffer adds V_SHIFT; codes within 1 LSB at x8 (array_x8_tt met); the start levels differ by 2.3 LSB at x8 and 1.4 LSB at nominal slope (rows array_start_levels and array_start_levels_x1) | open |
+| A2 | readout outlasts a conversion at x8 | array_logic_bench (row array_readout): 512 columns at x8 with START at every DONE, every column's code read back, sleep, wake and reset during a readout: 0 failures | closed |
+| A3 | line load up to 263 pF during auto-zero | buffer_loop with 512 columns' G1 networks, switches closed and open, 100 to 300 pF: phase margin at least 57.1 deg at every corner (row buffer_margin); its loop gain is 57.6 dB at ss_cold against 70 (row buffer_gain) | open |
+| A4 | row-noise budget | row_noise: 347 uV at ff_hot against 15, the ramp source 10.0 uV of it; the buffer's shift resistors make the rest | open |
+| A5 | 504 columns as a controlled source | bundle typed from the extracted comparator (scripts/bundle_netlist.py); checked at seven against seven simulated columns: kick on the line 0.99995 of theirs, supply current at rest 1.0000 (Array bundle record) | closed |
