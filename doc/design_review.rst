@@ -291,7 +291,8 @@ signoff sim runs of signoff/array.toml at the corner named, on the first cut of 
      - medium
      - The buffer (class-AB output) is shown stable from 100 to 300 pF with the real G1
        networks of a bundle of 512 columns, switches closed and open.
-     - buffer_loop rows buffer_margin and buffer_gain
+     - buffer_loop rows buffer_margin and buffer_gain; the columns spread along the line in the
+       bench is open (buffer_loop_spread)
    * - A4
      - A 25 uV row-noise budget broke the plan's own rule that a row pattern shows at a tenth of
        the random noise (157 uV at ff_hot).

@@ -134,15 +134,14 @@ module conv_ctrl (
     end else begin
       phase    <= phase_next;
       SLEEP    <= asleep;
-      // The auto-zero switches close 16 counts after wake-up and 16 before the pre-ramp. The tail
-      // bias NB comes up from its sleep clamp in about 150 ns at ss_cold, more slowly than VDDV,
-      // so D1 and OUT1 first overshoot towards VDDV; with the switches closed at once G1 and G2
-      // followed them. From their sleep levels (180 mV below the auto-zero level at tt, 33 mV above
-      // at ss_cold) they then need about 150 ns to settle, and any settling left in the pre-ramp
-      // moves RAMP through Cramp. Both switches open on one edge, 6 counts into the hold: an
-      // array's ramp line reaches its far end about 20 ns late, and the auto-zero must hold the
-      // line once it stands still. With G2's open first, the G1 loop stayed closed
-      // while OUT1 moved with G2's switch charge, and G1 stored 2.5 mV of that move.
+      // The auto-zero switches close 16 counts after wake-up and 16 before the pre-ramp. NB comes
+      // up from its sleep clamp in about 150 ns at ss_cold, more slowly than VDDV, so D1 and OUT1
+      // first overshoot towards VDDV, and G1 and G2 would follow them; from their sleep levels
+      // they then need about 150 ns to settle, and settling left in the pre-ramp moves RAMP
+      // through Cramp.
+      // Both switches open on one edge: with G2's opened first, G1's loop followed OUT1 as it
+      // moved with G2's switch charge and stored 2.5 mV of it. They open 6 counts into the hold,
+      // since an array's ramp line reaches its far end about 20 ns late.
       AZ1      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP
                               || phase_next == HOLD_A);
       AZ2      <= !asleep && (phase_next == IDLE || phase_next == WAKE || phase_next == PRERAMP

@@ -25,7 +25,7 @@ regular-threshold sleep devices cut every leakage path (dual-threshold transisto
 
 ## Results
 
-From CI of commit @RUN@ on a clean clone (`bash .ci/run`, @MIN@ minutes): `signoff run
+From CI of commit d38a8b9 on a clean clone (`bash .ci/run`, 25.0 minutes): `signoff run
 signoff/column.toml` ends SIGNOFF PASS, `signoff run signoff/comparator.toml` ends SIGNOFF PASS,
 and `signoff run signoff/array.toml` ends SIGNOFF OPEN, every row it misses being on the list of
 open items (signoff/pending), which holds the array's alone. The comparator is drawn
@@ -121,7 +121,28 @@ holds the array's own rows, with the budgets of the array's plan.
 Results of the array's first cut, from the same CI run (signoff/array.toml, the project's own rows
 with the budgets of the array's plan, schematic ramp source and buffer, extracted comparators):
 
-@ARRAY_TABLE@
+| row | budget | value | where | status |
+|---|---|---|---|---|
+| array_x8_tt: CDS code error of every simulated column, two rows (bright and dark), x8, codes read from the bus | 1 LSB | 1 LSB | tt | met |
+| array_start_levels: line at the signal window's opening against the reset window's, x8 | 0.1 LSB | -2.28 LSB | tt | open |
+| array_start_levels_x1: the same at nominal slope | 0.1 LSB | 1.40 LSB | tt | open |
+| array_streak: victim's code with six aggressors and the bundle deciding 1 to 8 counts before it | 0.25 LSB | 0.78 LSB | tt | open |
+| array_position: far end against the buffer end, same pixel levels, nominal slope | 0.25 LSB | 0.17 LSB | tt | met |
+| row_noise: shared ramp source and buffer on one CDS code, pixel-referred, estimate from .noise | 15 uV | 347 uV | ff_hot | open |
+| buffer_margin: buffer phase margin, 100 to 300 pF with the columns' G1 networks lumped at the line's middle | at least 45 deg | 57.1 deg | ss_cold | met |
+| buffer_gain: buffer DC loop gain | at least 70 dB | 57.6 dB | ss_cold | open |
+| array_power: a column with its 1/512 share, counting, the larger of x1 and x8 | 90 uW | 58.3 uW | tt | met |
+| array_sleep: a column with its share, CLK running into the array's clock gate | 40 nA | 19.8 nA | ff_hot | met |
+| array_slice_leakage: counter, flag, latch and token stage, clock stopped | - | 16.1 nA | ff_hot | reported |
+| array_wakeup: far column's first valid decision after sleep | 1000 ns | 854 ns | ss_cold | met |
+| array_wake_reset_lag: its woken reset decision against its awake one | within 2 counts | -3.99 counts | ss_cold | open |
+| array_readout: failed checks of the array logic's bench (512 columns, x8, START at every DONE) | 0 | 0 | - | met |
+
+The open rows stand in signoff/pending with their causes. The buffer's noise comes from the way
+its first cut makes V_SHIFT (two source resistors in the input pair); the start levels, the
+streak and the wake lag come from how slowly its output settles on the line; the ramp source
+alone meets its share of the row noise (10.0 uV at ff_hot, row_noise's ramp_uv). The rows at the
+other corners, under mismatch, the gain spread and the drawn shared blocks come next.
 
 ## Running it
 

@@ -423,3 +423,10 @@ SPICE ignores it. Both are mended and the tests that found them pass.
 **Two ports on one flop.** With AZ1 and AZ2 equal, synthesis keeps one flop for both, and the
 SPICE netlist of conv_ctrl lists AZ1 and AZ1_B twice in its port list; an instance's AZ1 and AZ2
 nodes then land on one net, as the logic intends.
+
+**Where the bundle sits on the line.** buffer_loop lumps the 512 columns' G1 networks at the middle
+of the line, as the array benches lump the bundle of 504. Lumped there the buffer keeps 79 deg of
+margin at 140 pF; lumped at the buffer's pin it keeps only 33 deg at 140 pF and 43 deg at 200 pF,
+against 66 deg for 140 pF spread evenly along the line (block runs of buffer_loop's circuit with
+the load moved). The row buffer_margin therefore reads high until the columns are spread along
+the line in the bench; that bench is on the open list.

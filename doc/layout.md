@@ -67,6 +67,9 @@ D1 and OUT1 are never neighbours: D1 is first and OUT1 last in a channel.
 
 ## Extraction
 
+The table below is of the drawing of commit a194719, before the coupling capacitors moved onto one
+centroid; the couplings of PIX and RAMP to G1 since then are given under Coupling capacitors.
+
 `signoff extract signoff/comparator.toml`, capacitance only, total on each net from
 build/extracted/comparator.spice (the drawing of commit a194719), against the estimated wire
 loads that the schematic carried before the layout:

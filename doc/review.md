@@ -3,7 +3,7 @@
 The status of each finding of the design review (Design review, all its tables), with the test
 or run that shows it. Figures of R1 to V5 come from CI of commit a194719 on a clean clone, where
 every column bench simulates the extracted comparator with the schematic ramp source, unless a
-line says otherwise; figures of W1 to A5 come from CI of commit @RUN@ on a clean clone.
+line says otherwise; figures of W1 to A5 come from CI of commit d38a8b9 on a clean clone.
 
 | id | finding | shown by | status |
 |---|---|---|---|
@@ -31,6 +31,6 @@ line says otherwise; figures of W1 to A5 come from CI of commit @RUN@ on a clean
 | W5 | Cpix and Cramp on separate centroids | one centroid for Cpix, Cramp and Cm (Comparator layout, Coupling capacitors, with the centroids read from the GDS); PIX and RAMP couplings to G1 23.70 and 23.65 fF; signoff/comparator.toml SIGNOFF PASS, delay spread 2.42 ns on the comparator alone | closed |
 | A1 | both ramps from one start | RAMP_INT resets to VSSA and the buffer adds V_SHIFT; codes within 1 LSB at x8 (array_x8_tt met); the start levels differ by 2.3 LSB at x8 and 1.4 LSB at nominal slope (rows array_start_levels and array_start_levels_x1) | open |
 | A2 | readout outlasts a conversion at x8 | array_logic_bench (row array_readout): 512 columns at x8 with START at every DONE, every column's code read back, sleep, wake and reset during a readout: 0 failures | closed |
-| A3 | line load up to 263 pF during auto-zero | buffer_loop with 512 columns' G1 networks, switches closed and open, 100 to 300 pF: phase margin at least 57.1 deg at every corner (row buffer_margin); its loop gain is 57.6 dB at ss_cold against 70 (row buffer_gain) | open |
+| A3 | line load up to 263 pF during auto-zero | buffer_loop with 512 columns' G1 networks, switches closed and open, 100 to 300 pF: phase margin at least 57.1 deg at every corner (row buffer_margin) with the columns lumped at the line's middle, a bench with them spread along the line still open (buffer_loop_spread); its loop gain is 57.6 dB at ss_cold against 70 (row buffer_gain) | open |
 | A4 | row-noise budget | row_noise: 347 uV at ff_hot against 15, the ramp source 10.0 uV of it; the buffer's shift resistors make the rest | open |
 | A5 | 504 columns as a controlled source | bundle typed from the extracted comparator (scripts/bundle_netlist.py); checked at seven against seven simulated columns: kick on the line 0.99995 of theirs, supply current at rest 1.0000 (Array bundle record) | closed |
