@@ -108,7 +108,7 @@ the pixels.
 
 | block | file | what it is |
 |---|---|---|
-| ramp_gen_array | xschem/ramp_gen_array.sch (typed by xschem/ramp_gen_array_sch.py) | ramp source on VDDH: ten 12.6 kohm-degenerated thick pfets (two the diode, eight the branches), x8 steering as the column's, C_int of 522 MIM units, 200 um reset switch to VSSA, level shifters from the 1.8 V logic |
+| ramp_gen_array | xschem/ramp_gen_array.sch (typed by xschem/ramp_gen_array_sch.py) | ramp source on VDDH: ten 12.6 kohm-degenerated thick pfets (two the diode, eight branches that always run, seven of them steered to RAMP_INT only with X8), C_int of 522 MIM units (776 pF), 200 um reset switch to VSSA, level shifters from the 1.8 V logic |
 | ramp_buffer | xschem/ramp_buffer.sch | line buffer on VDDH: thick pfet input pair whose tail feeds between two resistors so the loop holds RAMP_L at RAMP_INT plus V_SHIFT, folded cascode, class-AB output |
 | array_logic | rtl/array_logic.sv, rtl/array_column.sv | the logic of N columns (512 in the product, 8 in the transistor benches) |
 
