@@ -224,8 +224,10 @@ in the last column.
      - high
      - The bench starts from the sleep state's operating point. The wake phase is now 32
        counts: 16 with the auto-zero switches open while the bias comes up, then 16 with them
-       closed before the pre-ramp. A project row holds the woken reset decision within 2 counts
-       of the awake one at every corner.
+       closed before the pre-ramp. A project row holds the reset decision of a column woken
+       from the sleep state's operating point within 2 counts of the awake one at every corner.
+       A column woken with G1 and G2 near VDDA (they float in sleep) decides its reset level
+       several counts early and fails that row; the CDS code cancels the shift.
      - wakeup rows wakeup and wake_reset_lag
    * - W4
      - The note "N and P of equal W*L so their charge injection cancels" stood beside W 4 and

@@ -55,7 +55,7 @@ corner to block simulations that the model bench makes. Noise is an estimate fro
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0 | - | met |
 | flow_setup_slack, flow_hold_slack: routed logic, slow and fast corners, 5% derate | at least 0 ns | 1.272 ns, 0.148 ns | - | met |
 | flow_violations: routing and antenna violations | 0 | 0 | - | met |
-| wake_reset_lag: woken reset decision against an always-awake column's | within 2 counts | 1.79 counts | ff_hot | met |
+| wake_reset_lag: reset decision of a column woken from the sleep state's operating point against an always-awake column's | within 2 counts | 1.79 counts | ff_hot | met |
 | logic_sleep_clocked: counter and control asleep, CLK running at 100 MHz | - | 10.75 uW | tt | reported |
 | column_power_delivered: the column with its own conversion control | - | 104.4 uW | tt | reported |
 | other project rows of signoff/column.toml (reset decision, nominal-slope code, held G2 droop, inner auto-zero loop, margin over samples) | - | - | every corner and sample | met |
@@ -68,6 +68,10 @@ array. And nothing in the column's logic stops its clock in sleep: a single colu
 clock stopped while it sleeps, since with CLK running its counter and control draw 10.75 uW
 (about 6 uA), against the counter's 11.1 nA of leakage with the clock stopped. The array stops
 its columns' clock with one clock gate.
+
+G1 and G2 float while a column sleeps, so where they stand at wake-up depends on its history: a
+column woken with its preamp gates near VDDA decides its reset level several counts early and
+fails row wake_reset_lag, and the CDS code cancels the shift.
 
 The model's codes meet the transistors' at every corner (model bench). The model records (`make
 model-records`, doc/model-records.md: model, parameters fitted at tt, commit 1e554c8) give no

@@ -45,7 +45,7 @@ levels and currents; the few measured figures in it name their source.
 | START | in | logic | high for one clock starts a conversion; from the array's sequencer on CLK, 0.3 to 4.0 ns after its edge |
 | SLEEP_EN | in | logic | high: the column sleeps from the end of a conversion to the next START; same timing as START |
 | X8 | in | logic | eightfold ramp (full scale in 128 counts), taken with START; same timing as START |
-| TX | out | logic | transfer pulse to the pixel, 10 counts long, 108 counts after the conversion starts |
+| TX | out | logic | transfer pulse to the pixel, 10 counts long, 128 counts after the clock edge that takes START |
 | DOUT[11:0] | out | logic | CDS code, two's complement, valid from DONE to the next START; saturates at -2048 and 2047 |
 | DONE | out | logic | rises at the end of the signal window, held to the next START |
 | OVR | out | logic | a window ended with no decision: DOUT is no CDS code; held with DONE |
@@ -118,10 +118,13 @@ it is once per array).
 An awake idle column keeps both auto-zero switches closed, so the auto-zero follows the pixel
 between conversions; a sleeping column has the 32 counts of AUTO-ZERO and PRE-RAMP to auto-zero
 (row wakeup gives the time from wake-up to the first valid decision, and row wake_reset_lag holds
-the woken reset decision within 2 counts of an awake column's). The first eightfold conversion
-after a change of X8 decides earlier in its reset window, since the ramp source's eightfold
-branches take about 0.4 us to wake; both windows still see the same slope within 1% (Design notes,
-section Benches).
+the reset decision of a column woken from the sleep state's operating point within 2 counts of an
+awake column's). G1 and G2 float while the column sleeps, so where they stand at wake-up depends
+on the column's history: a column woken with its preamp gates near VDDA decides its reset level
+several counts early and fails that row, and the CDS code cancels the shift. The first eightfold
+conversion after a change of X8 decides earlier in its reset window, since the ramp source's
+eightfold branches take about 0.4 us to wake; both windows still see the same slope within 1%
+(Design notes, section Benches).
 
 ## Specification
 

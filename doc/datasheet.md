@@ -47,7 +47,7 @@ levels and currents; the few measured figures in it name their source.
 | START | in | logic | high for one clock starts a conversion; from the array's sequencer on CLK, 0.3 to 4.0 ns after its edge |
 | SLEEP_EN | in | logic | high: the column sleeps from the end of a conversion to the next START; same timing as START |
 | X8 | in | logic | eightfold ramp (full scale in 128 counts), taken with START; same timing as START |
-| TX | out | logic | transfer pulse to the pixel, 10 counts long, 108 counts after the conversion starts |
+| TX | out | logic | transfer pulse to the pixel, 10 counts long, 128 counts after the clock edge that takes START |
 | DOUT[11:0] | out | logic | CDS code, two's complement, valid from DONE to the next START; saturates at -2048 and 2047 |
 | DONE | out | logic | rises at the end of the signal window, held to the next START |
 | OVR | out | logic | a window ended with no decision: DOUT is no CDS code; held with DONE |
@@ -120,10 +120,13 @@ it is once per array).
 An awake idle column keeps both auto-zero switches closed, so the auto-zero follows the pixel
 between conversions; a sleeping column has the 32 counts of AUTO-ZERO and PRE-RAMP to auto-zero
 (row wakeup gives the time from wake-up to the first valid decision, and row wake_reset_lag holds
-the woken reset decision within 2 counts of an awake column's). The first eightfold conversion
-after a change of X8 decides earlier in its reset window, since the ramp source's eightfold
-branches take about 0.4 us to wake; both windows still see the same slope within 1% (Design notes,
-section Benches).
+the reset decision of a column woken from the sleep state's operating point within 2 counts of an
+awake column's). G1 and G2 float while the column sleeps, so where they stand at wake-up depends
+on the column's history: a column woken with its preamp gates near VDDA decides its reset level
+several counts early and fails that row, and the CDS code cancels the shift. The first eightfold
+conversion after a change of X8 decides earlier in its reset window, since the ramp source's
+eightfold branches take about 0.4 us to wake; both windows still see the same slope within 1%
+(Design notes, section Benches).
 
 ## Specification
 
@@ -169,7 +172,7 @@ from the difference of two frames 10 s apart.
 | conv_nominal_mismatch (project row) | CDS code error of one nominal-slope conversion, fixed-seed mismatch | at most 1 LSB | 1 LSB (8 values, 0 to 1) | tt sample 3, tt sample 5 | extracted comparator, schematic ramp source | met |
 | g2_droop_nominal (project row) | change of the held G2 from reset to signal decision, nominal slope, every corner | -0.09 to 0.09 mV | 0.031 mV (3 values, 0.0175 to 0.031) | ff_hot | extracted comparator, schematic ramp source | met |
 | g2_droop_nominal_mismatch (project row) | change of the held G2 from reset to signal decision, nominal slope, fixed-seed mismatch | -0.09 to 0.09 mV | 0.034 mV (8 values, 0.023 to 0.034) | tt sample 7 | extracted comparator, schematic ramp source | met |
-| wake_reset_lag (project row) | woken column's reset decision behind an always-awake column's, same clock and pixel, every corner | -2 to 2 count | 1.79 count (3 values, -0.37 to 1.79) | ff_hot | extracted comparator, schematic ramp source | met |
+| wake_reset_lag (project row) | reset decision of a column woken from the sleep state's operating point behind an always-awake column's, same clock and pixel, every corner | -2 to 2 count | 1.79 count (3 values, -0.37 to 1.79) | ff_hot | extracted comparator, schematic ramp source | met |
 | logic_sleep_clocked (project row) | counter and conversion control asleep with CLK running at 100 MHz, reported: a single column's clock must be stopped in sleep | none, reported (stretch) | 10.753 uW | tt | extracted comparator, schematic ramp source | reported (stretch) |
 | column_power_delivered (project row) | the column as column_logic delivers it: comparator, ramp source, counter and its own conversion control, reported | none, reported (stretch) | 104.39 uW | tt | extracted comparator, schematic ramp source | reported (stretch) |
 | az_inner_vddv (project row) | gain of the inner loop through VDDV seen by the G2 auto-zero loop, every corner | -0.25 to 0.25 | 0.0138 (3 values, -0.0101 to 0.0138) | tt | schematic | met |

@@ -26,7 +26,7 @@ line says otherwise; figures of W1 to A5 come from CI of commit d38a8b9 on a cle
 | V5 | unequal ramp reset holds | tb/column_logic_tb.sv checks that RAMP_EN rises 8 counts before each window with RAMP_RST high; the switch itself still closes 30 counts before the signal window, because with 8 the comparator did not recover after a full-overdrive decision at ss_cold (comp_delay at ss_cold, a signoff sim run of the tree just before commit 1fe991e) | closed |
 | W1 | sleep with the clock running | logic_sleep bench: counter and control asleep with CLK at 100 MHz draw 10.75 uW at tt (reported row logic_sleep_clocked); README and datasheet state that a single column needs its clock stopped in sleep; array_logic stops the columns' clock with one gate, and array_sleep counts that gate and conv_ctrl with CLK running: 19.8 nA a column at ff_hot (limit 40) | closed |
 | W2 | column power without the sequencer | power bench: 67.7 uW as the specification's row names it, 104.4 uW with the column's own conv_ctrl (reported row column_power_delivered); array_power counts conv_ctrl's 1/512 share: 58.5 uW a column at tt | closed |
-| W3 | wake-up from a state that sleep never leaves | wakeup starts from the sleep state's operating point; the wake is 16 counts with the switches open and 16 closed; rows wakeup 951 ns at ss_cold and wake_reset_lag -0.37 to 1.79 counts over the three corners | closed |
+| W3 | wake-up from a state that sleep never leaves | wakeup starts from the sleep state's operating point; the wake is 16 counts with the switches open and 16 closed; rows wakeup 951 ns at ss_cold and wake_reset_lag -0.37 to 1.79 counts over the three corners, for a column woken from the sleep state's operating point; a column woken with its preamp gates near VDDA decides its reset level several counts early and fails that row, and the CDS code cancels the shift | closed |
 | W4 | auto-zero switch notes untrue, trip error untraced | traced to the 20 ns between the two switch openings (Design notes, Auto-zero and wake-up); both open on one edge: comparator_decide trip error 0.21 mV at slow_cold (2.5 mV before); notes beside the switches rewritten | closed |
 | W5 | Cpix and Cramp on separate centroids | one centroid for Cpix, Cramp and Cm (Comparator layout, Coupling capacitors, with the centroids read from the GDS); PIX and RAMP couplings to G1 23.70 and 23.65 fF; signoff/comparator.toml SIGNOFF PASS, delay spread 2.42 ns on the comparator alone | closed |
 | A1 | both ramps from one start | RAMP_INT resets to VSSA and the buffer adds V_SHIFT; codes within 1 LSB at x8 (array_x8_tt met); the start levels differ by 2.3 LSB at x8 and 1.4 LSB at nominal slope (rows array_start_levels and array_start_levels_x1) | open |
